@@ -1,0 +1,1 @@
+"""bagstrand layout primitives for IHP SG13G2"""

@@ -1,0 +1,183 @@
+"""Pin grid check"""
+
+import math
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+from bagstrand import tech as techmodule
+from bagstrand.shapes import nm
+
+METALS = ("metal1", "metal2")
+
+
+class PinGridError(RuntimeError):
+    """The layout cannot be checked"""
+
+    def __init__(self, path, cause):
+        super().__init__(f"{path}: {cause}")
+        self.path = str(path)
+        self.cause = cause
+
+
+class UnreadableError(PinGridError):
+    """The file is missing or is not a layout"""
+
+
+@dataclass
+class BadPin:
+    name: str
+    layer: str
+    x: float
+    y: float
+    dx: int
+    dy: int
+    missing: str = ""
+
+    @property
+    def offset(self):
+        return math.hypot(self.dx, self.dy)
+
+    def describe(self):
+        faults = []
+        if self.dx or self.dy:
+            faults.append(f"is off the grid by {self.dx} nm in x and {self.dy} nm in y")
+        if self.missing:
+            faults.append(f"has no {self.missing}")
+        where = f"{self.name or 'unnamed'} on {self.layer} at ({self.x:.3f}, {self.y:.3f}) um"
+        return f"{where} {' and '.join(faults)}"
+
+
+@dataclass
+class PinGridResult:
+    path: str
+    cell: str
+    pins: int
+    bad: list = field(default_factory=list)
+
+    @property
+    def passed(self):
+        return not self.bad
+
+    @property
+    def worst(self):
+        return max((pin.offset for pin in self.bad), default=0.0)
+
+
+def _offset(value, step):
+    """Signed distance to the nearest multiple of step"""
+    rest = value % step
+    return rest if rest <= step // 2 else rest - step
+
+
+def _read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise UnreadableError(path, "no such file")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise UnreadableError(path, f"not a readable layout ({error})") from error
+    return layout
+
+
+def _shapes(layout, top, tech, name):
+    index = layout.find_layer(kdb.LayerInfo(*tech.layer(name)))
+    if index is None:
+        return []
+    return list(top.shapes(index).each())
+
+
+def check(path, tech=None):
+    """Off-grid and unpaired pins of the top cell, worst first"""
+    tech = tech or techmodule.load()
+    grid_x, grid_y = nm(techmodule.GRID_X), nm(techmodule.GRID_Y)
+    layout = _read(path)
+
+    # Find the one top cell
+    tops = layout.top_cells()
+    if not tops:
+        raise PinGridError(path, "no top cell")
+    if len(tops) > 1:
+        names = ", ".join(cell.name for cell in tops)
+        raise PinGridError(path, f"{len(tops)} top cells ({names}) where one is expected")
+    top = tops[0]
+    if top.bbox().empty():
+        raise PinGridError(path, f"no shapes in top cell {top.name}")
+
+    # Offsets are counted in database units, read as nm
+    if not math.isclose(layout.dbu, techmodule.DBU):
+        raise PinGridError(path, f"database unit of {layout.dbu} um where {techmodule.DBU} um is expected")
+
+    # Collect pin boxes and labels by metal
+    found = {}
+    for metal in METALS:
+        boxes = [shape.bbox() for shape in _shapes(layout, top, tech, f"{metal}_pin") if not shape.is_text()]
+        labels = [shape.text for shape in _shapes(layout, top, tech, f"{metal}_text") if shape.is_text()]
+        found[metal] = (boxes, labels)
+    if not any(boxes or labels for boxes, labels in found.values()):
+        layers = ", ".join(f"{metal}_{kind}" for metal in METALS for kind in ("pin", "text"))
+        raise PinGridError(path, f"no pin box or label on {layers} in top cell {top.name}")
+
+    # Check each box centre and each label position
+    bad = []
+    pins = 0
+    for metal, (boxes, labels) in found.items():
+        pins += len(boxes)
+        for box in boxes:
+            centre = box.center()
+            names = sorted({label.string for label in labels if box.contains(label.position())})
+            pin = BadPin("/".join(names), f"{metal}_pin", centre.x * layout.dbu, centre.y * layout.dbu,
+                         _offset(centre.x, grid_x), _offset(centre.y, grid_y), "" if names else "label")
+            if pin.offset or pin.missing:
+                bad.append(pin)
+        for label in labels:
+            position = label.position()
+            inside = any(box.contains(position) for box in boxes)
+            pin = BadPin(label.string, f"{metal}_text", position.x * layout.dbu, position.y * layout.dbu,
+                         _offset(position.x, grid_x), _offset(position.y, grid_y), "" if inside else "pin box")
+            if pin.offset or pin.missing:
+                bad.append(pin)
+
+    bad.sort(key=lambda pin: -pin.offset)
+    return PinGridResult(str(path), top.name, pins, bad)
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if not arguments:
+        print("usage: python -m bagstrand.checks.pin_grid FILE.gds [FILE.gds ...]", file=sys.stderr)
+        return 2
+    try:
+        tech = techmodule.load()
+    except techmodule.TechError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+
+    # Check every file before choosing the exit code
+    status = 0
+    for path in arguments:
+        try:
+            result = check(path, tech)
+        except UnreadableError as error:
+            print(f"fail {path}: {error.cause}")
+            status = 2
+            continue
+        except PinGridError as error:
+            print(f"fail {path}: {error.cause}")
+            status = max(status, 1)
+            continue
+        if result.passed:
+            print(f"pass {path}: {result.pins} pins on the grid")
+        else:
+            details = ", ".join(pin.describe() for pin in result.bad)
+            print(f"fail {path}: {len(result.bad)} bad pin shapes, worst {result.worst:.1f} nm off, {details}")
+            status = max(status, 1)
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,34 @@
+"""SPICE subcircuits"""
+
+DEVICES = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
+
+
+def length(value_um):
+    """Length in um as a SPICE value"""
+    return f"{value_um:.4f}".rstrip("0").rstrip(".") + "u"
+
+
+def mos_line(name, drain, gate, source, body, kind, w, l, ng):
+    """One kit transistor; w is the total width over ng fingers"""
+    return (f"X{name} {drain} {gate} {source} {body} {DEVICES[kind]} "
+            f"w={length(w)} l={length(l)} ng={ng}")
+
+
+def subckt(name, ports, lines):
+    """A subcircuit in the order of its ports"""
+    body = "\n".join(lines)
+    return f".subckt {name} {' '.join(ports)}\n{body}\n.ends {name}\n"
+
+
+def mos_subckt(name, kind, w, l, nf, dummies):
+    """MOS with end dummies: nf fingers in parallel, each dummy gate on the rail"""
+    ends = ("S", "S" if nf % 2 == 0 else "D")
+    lines = [mos_line("M1", "D", "G", "S", "B", kind, w * nf, l, nf)]
+
+    # Place dummies, inner one on the device's end terminal
+    for side, end in zip(("L", "R"), ends):
+        for index in range(1, dummies + 1):
+            drain = end if index == 1 else "B"
+            lines.append(mos_line(f"D{side}{index}", drain, "B", "B", "B", kind, w, l, 1))
+
+    return subckt(name, ["D", "G", "S", "B"], lines)

@@ -1,0 +1,120 @@
+# Primitive parameter grid
+# Each point builds its cell, its subcircuit and an abutment cell of four copies.
+
+# Kit minimum, one finger
+[[mos]]
+kind = "nmos"
+w = 0.30
+l = 0.45
+nf = 1
+dummies = 0
+
+[[mos]]
+kind = "nmos"
+w = 0.30
+l = 0.45
+nf = 2
+dummies = 1
+
+[[mos]]
+kind = "nmos"
+w = 1.00
+l = 0.45
+nf = 3
+dummies = 2
+
+# Characterised point
+[[mos]]
+kind = "nmos"
+w = 2.00
+l = 1.00
+nf = 4
+dummies = 1
+
+[[mos]]
+kind = "nmos"
+w = 1.00
+l = 0.60
+nf = 5
+dummies = 0
+
+[[mos]]
+kind = "nmos"
+w = 4.00
+l = 0.60
+nf = 8
+dummies = 2
+
+# Long channel
+[[mos]]
+kind = "nmos"
+w = 0.50
+l = 10.00
+nf = 1
+dummies = 1
+
+[[mos]]
+kind = "nmos"
+w = 10.00
+l = 2.00
+nf = 6
+dummies = 2
+
+# Kit minimum, one finger
+[[mos]]
+kind = "pmos"
+w = 0.30
+l = 0.40
+nf = 1
+dummies = 0
+
+[[mos]]
+kind = "pmos"
+w = 0.30
+l = 0.40
+nf = 2
+dummies = 1
+
+[[mos]]
+kind = "pmos"
+w = 1.00
+l = 0.40
+nf = 3
+dummies = 2
+
+# Characterised point
+[[mos]]
+kind = "pmos"
+w = 2.00
+l = 1.00
+nf = 4
+dummies = 1
+
+[[mos]]
+kind = "pmos"
+w = 1.00
+l = 0.60
+nf = 7
+dummies = 0
+
+[[mos]]
+kind = "pmos"
+w = 5.00
+l = 0.60
+nf = 8
+dummies = 2
+
+# Long channel
+[[mos]]
+kind = "pmos"
+w = 0.50
+l = 10.00
+nf = 1
+dummies = 1
+
+[[mos]]
+kind = "pmos"
+w = 10.00
+l = 0.60
+nf = 6
+dummies = 2

@@ -1,0 +1,32 @@
+"""Shared test set-up"""
+
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+
+@pytest.fixture(autouse=True)
+def fresh_tech():
+    from bagstrand import tech
+    tech.clear_cache()
+    yield
+    tech.clear_cache()
+
+
+@pytest.fixture
+def kit_copy(tmp_path, monkeypatch):
+    """A kit folder holding links to the real rule and layer files"""
+    from bagstrand import tech
+    real = Path(os.environ["PDK_ROOT"]) / tech.KIT
+    copy = tmp_path / "pdk" / tech.KIT
+    for relative in (tech.RULES_FILE, tech.LAYERS_FILE):
+        target = copy / relative
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_bytes((real / relative).read_bytes())
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    return copy

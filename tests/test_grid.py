@@ -1,0 +1,81 @@
+"""Primitive parameter grid"""
+
+import tomllib
+
+import pytest
+
+from bagstrand import build
+from bagstrand.checks import pin_grid
+from bagstrand.primitives.mos import minimum_length, minimum_width
+from bagstrand import tech
+
+from conftest import ROOT
+
+GRID = ROOT / "tests" / "cases" / "primitives.toml"
+CONFIG = ROOT / "signoff" / "primitives.toml"
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("build")
+    assert build.main(["--grid", str(GRID), "--out", str(out)]) == 0
+    return out
+
+
+def test_grid_covers_the_range():
+    points = [parameters for primitive, parameters in build.load_grid(GRID) if primitive == "mos"]
+    kit = tech.load()
+    assert len(points) >= 16
+    for kind in ("nmos", "pmos"):
+        mine = [point for point in points if point["kind"] == kind]
+        assert any(point["w"] == pytest.approx(minimum_width(kit)) for point in mine), kind
+        assert any(point["l"] == pytest.approx(minimum_length(kind, kit)) for point in mine), kind
+        assert any(point["l"] >= 10 for point in mine), kind
+    assert {point["nf"] for point in points} >= set(range(1, 9))
+    assert {point["dummies"] for point in points} == {0, 1, 2}
+
+
+def test_every_cell_has_its_views(built):
+    for name in build.cell_names(GRID):
+        assert (built / "gds" / f"{name}.gds").is_file(), name
+        assert (built / "spice" / f"{name}.spice").is_file(), name
+
+
+def test_every_pin_is_on_the_grid(built):
+    for path in sorted((built / "gds").glob("*.gds")):
+        result = pin_grid.check(path)
+        assert result.passed, [pin.describe() for pin in result.bad]
+        print(f"pass {path.name}: {result.pins} pins")
+
+
+def test_signoff_lists_every_cell():
+    config = tomllib.loads(CONFIG.read_text())
+    assert config["library"]["cells"] == build.cell_names(GRID)
+    joined = {entry["name"] for entry in config.get("cell", []) if entry.get("joined") == ["B"]}
+    assert joined == {name for name in build.cell_names(GRID) if name.endswith("_abut")}
+
+
+def test_missing_grid_fails(tmp_path):
+    with pytest.raises(build.GridError, match="cannot be read"):
+        build.load_grid(tmp_path / "none.toml")
+
+
+def test_garbled_grid_fails(tmp_path):
+    path = tmp_path / "grid.toml"
+    path.write_text("[[mos]\nkind = nmos\n")
+    with pytest.raises(build.GridError, match="cannot be read"):
+        build.load_grid(path)
+
+
+def test_unknown_primitive_fails(tmp_path):
+    path = tmp_path / "grid.toml"
+    path.write_text('[[bipolar]]\nkind = "npn"\n')
+    with pytest.raises(build.GridError, match="bipolar"):
+        build.load_grid(path)
+
+
+def test_empty_grid_fails(tmp_path):
+    path = tmp_path / "grid.toml"
+    path.write_text("# nothing\n")
+    with pytest.raises(build.GridError, match="no points"):
+        build.load_grid(path)
