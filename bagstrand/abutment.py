@@ -5,12 +5,12 @@ import klayout.db as kdb
 from bagstrand import netlist, tech as techmodule
 from bagstrand.shapes import Cell, Pin
 
-# One copy in each flip, so that right meets right, left meets left and top meets top
+# Copies meet side to side, right to right, bottom to bottom and top to bottom
 SLOTS = (
-    (kdb.Trans.R0, 0, 0),
-    (kdb.Trans.M90, 1, 0),
-    (kdb.Trans.R180, 0, 1),
-    (kdb.Trans.M0, 1, 1),
+    (kdb.Trans.M0, 0, 0),
+    (kdb.Trans.M0, 1, 0),
+    (kdb.Trans.R0, 0, 1),
+    (kdb.Trans.R180, 1, 1),
 )
 
 

@@ -51,6 +51,7 @@ class Cell:
         options = kdb.SaveLayoutOptions()
         options.format = "GDS2"
         options.write_context_info = False
+        options.select_cell(self.cell.cell_index())
         self.layout.write(str(path), options)
 
     def write_spice(self, path):

@@ -2,6 +2,7 @@
 
 import tomllib
 
+import klayout.db as kdb
 import pytest
 
 from bagstrand import build
@@ -37,8 +38,10 @@ def test_grid_covers_the_range():
 
 def test_every_cell_has_its_views(built):
     for name in build.cell_names(GRID):
-        assert (built / "gds" / f"{name}.gds").is_file(), name
-        assert (built / "spice" / f"{name}.spice").is_file(), name
+        layout = kdb.Layout()
+        layout.read(str(built / "gds" / f"{name}.gds"))
+        assert [cell.name for cell in layout.top_cells()] == [name]
+        assert (built / "spice" / f"{name}.spice").read_text().count(f".subckt {name} ") == 1
 
 
 def test_every_pin_is_on_the_grid(built):

@@ -67,3 +67,16 @@ def test_abutment_repeats_instances(tmp_path):
 def test_no_multiplier_anywhere():
     for cell in (mos("nmos", 1.0, 0.6, 8, 2), abutment(mos("pmos", 1.0, 0.6, 3, 1))):
         assert not re.search(r"\bm\s*=", cell.netlist)
+
+
+def test_abutment_copies_tile_the_boundary():
+    cell = abutment(mos("pmos", 1.0, 0.6, 2, 1))
+    boxes = [instance.bbox() for instance in cell.cell.each_inst()]
+    assert len(boxes) == 4
+    area = sum(box.area() for box in boxes)
+    assert area == cell.boundary.area()
+    for box in boxes:
+        assert cell.boundary.contains(box.p1) and cell.boundary.contains(box.p2)
+    for first in range(4):
+        for second in range(first + 1, 4):
+            assert (boxes[first] & boxes[second]).area() == 0

@@ -40,9 +40,9 @@ def _check(kind, w, l, nf, dummies, tech):
         if not isinstance(value, (int, float)) or isinstance(value, bool):
             raise ParameterError(f"{name} = {value!r} is not a length in um")
         if nm(value) < nm(least):
-            raise ParameterError(f"{name} = {value} um is below the kit's minimum of {least} um for {kind}")
+            raise ParameterError(f"{name} = {value:g} um is below the kit's minimum of {least:g} um for {kind}")
         if nm(value) % grid:
-            raise ParameterError(f"{name} = {value} um is off the {tech.grid} um grid")
+            raise ParameterError(f"{name} = {value:g} um is off the {tech.grid} um grid")
 
 
 class _Rules:
@@ -91,7 +91,6 @@ class _Rules:
         self.column = max(r("M1_a"), self.via + 2 * self.m1_via, self.cont)
         self.rail = self.cont + 2 * self.activ_cont
         self.bus = self.cont + 2 * self.poly_cont
-        self.strap = max(r("M1_a"), self.cont + 40)
         self.via_drop = self.via // 2 + self.m1_via_endcap
 
 
@@ -130,7 +129,7 @@ def mos(kind, w, l, nf=1, dummies=0, tech=None):
     activ_bottom = drain_y + rules.m2_width // 2
     activ_top = activ_bottom + width
     gate_y = snap_up(activ_top + rules.endcap + rules.bus / 2, grid_y)
-    top = max(gate_y + rules.bus // 2 + rules.half_poly, gate_y + rules.strap // 2 + rules.half_m1)
+    top = max(gate_y + rules.bus // 2 + rules.half_poly, gate_y + rules.column // 2 + rules.half_m1)
     if kind == "pmos":
         nwell_top = activ_top + rules.nwell_pactiv
         top = max(top, nwell_top + rules.half_nwell)
@@ -215,7 +214,7 @@ def mos(kind, w, l, nf=1, dummies=0, tech=None):
     left_m1, right_m1 = rules.half_m1, cell_width - rules.half_m1
     left_m2, right_m2 = rules.half_m2, cell_width - rules.half_m2
     draw.box("metal1", left_m1, rail_y - rules.rail // 2, right_m1, rail_top)
-    draw.box("metal1", left_m1, gate_y - rules.strap // 2, right_m1, gate_y + rules.strap // 2)
+    draw.box("metal1", left_m1, gate_y - rules.column // 2, right_m1, gate_y + rules.column // 2)
     for y in (source_y, drain_y):
         draw.box("metal2", left_m2, y - rules.m2_width // 2, right_m2, y + rules.m2_width // 2)
 

@@ -1,0 +1,52 @@
+bagstrand
+=========
+
+bagstrand is a Python library of 3.3 V layout primitives for the IHP SG13G2
+process, drawn with klayout.db from the kit's own rule values. Two blocks are
+to be built from it, a charge-sensitive amplifier for a hybrid X-ray pixel and
+the phase oscillator that times its frame. The amplifier follows the
+compressing amplifier of the PixFEL readout chip ("PixFEL: development of an
+X-ray diffraction imager for future FEL applications", section 2.1). Neither
+block is built yet, and the library so far holds the MOS primitive.
+
+Building
+--------
+
+You need Python 3.11, ngspice, Magic, Netgen, KLayout and the ``signoff``
+command on your path, and ``PDK_ROOT`` must name the folder that holds
+``ihp-sg13g2``. From the top of the repository, run::
+
+   make
+
+This creates the virtual environment ``.venv`` and builds every point of the
+parameter grid into ``build/gds`` and ``build/spice``. ``make clean`` removes
+``build``.
+
+Testing
+-------
+
+Run the tests and the sign-off with::
+
+   make test
+
+This runs pytest, then ``signoff run signoff/primitives.toml`` followed by
+``signoff lock``, and finally prints ``signoff/pending``, the list of what is
+not built yet. The output of ``signoff`` is kept in
+``build/primitives.signoff.txt`` and its report in
+``build/signoff/primitives/report.json``.
+
+A cell is signed off only when the last line that ``signoff`` prints is
+``SIGNOFF PASS``. ``make test`` also accepts ``SIGNOFF OPEN``, which means
+that everything that failed is on the pending list, but that is not a
+sign-off. ``SIGNOFF FAIL`` and ``SIGNOFF ERROR`` stop ``make test``.
+
+Contents
+--------
+
+.. toctree::
+   :maxdepth: 2
+
+   primitives
+   amplifier
+   design_review
+   study_varactor_reset
