@@ -13,6 +13,22 @@ gated integrator forms the CDS amplitude from the mean of OUT over P1 minus
 its mean over P3, as in Eq. (2.1) of "PixFEL: development of an X-ray
 diffraction imager for future FEL applications" (section 2.2).
 
+Feedback bank
+-------------
+
+The holes that invert a varactor's channel at full input must leave through
+its source and drain during reset, and they do so by diffusion once the gate
+is back at the baseline. The page :doc:`study_varactor_reset` shows that a
+10 um channel still returns about 0.2 pC to IN after RST is released, far
+more than the 1% baseline allows, while a 3 um channel of the same area
+returns under 1 fC. The kit's default MOS card is quasi-static and cannot
+show this. The bank is therefore drawn with a channel length near 3 um, and
+its reset is run once with the kit's NQS card (``rfmode=1``).
+
+The shorter channel helps only if the reset loop brings the gates inside the
+1% band before the release. In the shortest P4 below that takes a loop time
+constant of about 48.0 ns / ln(100) = 10.4 ns.
+
 Bench timing
 ------------
 

@@ -178,10 +178,15 @@ specification, in which nothing was simulated.
        about L^2/(pi^2 D), some 50 ns, to leave a channel during reset. The
        kit's PSP model is quasi-static and hides this delay.
      - serious
-     - The study decides whether the plan must change.
+     - The varactors' channel length is kept near 3 um, and the reset loop
+       settles the gates inside the 1% band before RST is released. The
+       bank's reset is run once with the kit's NQS card.
      - A single-varactor study bench runs the reset (see
-       :doc:`study_varactor_reset`). See the study page for the figures.
-     - Outcome in the study page.
+       :doc:`study_varactor_reset`), which gives the figures.
+     - Holds. With L = 10 um the bank returns about 0.2 pC to IN after the
+       release, against 0.2 to 0.7 fC at L = 3 um. Not built yet. The rule
+       is on the page :doc:`amplifier`, and the row
+       ``bagstrand:primitive:varactor_bank`` stays on the pending list.
    * - C2
      - The ENC figure leaves out the reset noise that CDS does not cancel.
        The kT Ct charge frozen on IN at the release shifts OUT, and the P1

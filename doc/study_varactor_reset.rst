@@ -21,7 +21,7 @@ Testbench
 The deck is ``benches/studies/varactor_reset.sp``. It holds the largest
 varactor of the bank (W = 204 um, L = 10 um) and its short version with the
 same gate area (W = 680 um, L = 3 um). Each copy has IN on its own ideal
-source, so the current into that source is the charge that the amplifier
+source, so the charge through that source is the charge that the amplifier
 would have to absorb.
 
 .. list-table:: Bias at typ
@@ -92,8 +92,8 @@ finds the models through it.
 The slow_hot figures come from a copy of the deck with the ss models, 85 C
 and a 3.135 V supply. IN and the gate levels move down with the supply, so
 IN keeps its voltage below the well and the gate keeps its voltages below
-IN. The real baseline at slow_hot is set by the reset diode and can differ
-by a few tens of millivolts.
+IN. The real baseline at slow_hot is set by the reset diode, which this
+study does not model.
 
 .. code-block:: sh
 
@@ -103,8 +103,9 @@ by a few tens of millivolts.
    PDK=ihp-sg13g2 ngspice -b slow_hot.sp > slow_hot.log
 
 Every figure below was printed by these two runs with ngspice-45 and one
-thread. Each run takes about 17 s. The deck exits with status 1 if the
-transient stops early, because an aborted run would print zero charge.
+thread, or is derived from their logs as the text says. Each run takes about
+17 s. The deck exits with status 1 if the transient stops early, because an
+aborted run would print zero charge.
 
 Results
 -------
@@ -210,13 +211,14 @@ The logs also hold three checks on the models.
      - 0.3 fC
 
 The NQS card agrees with the default card at rest and on the full-input
-step. The segmented channel holds 9% more charge at full input and 66% more
+step. The 1.47 pF at the baseline is about 14% of the 10.1 pF that Cox W L
+gives for this device (6.945 nm of oxide in the HV PMOS card, 4.97 fF/um2),
+where the plan assumed 3%. The segmented channel holds 9% more charge at full input and 66% more
 capacitance at the baseline, because every segment adds its own overlaps and
-the threshold of a 1 um device. Its residual is therefore an upper check on
+is evaluated as a 1 um device. Its residual is therefore an upper check on
 the NQS card, not a second exact value. The charge over the whole run comes
 back to within 6 fC of zero in every copy at both corners, which is under
-0.2% of the step and occurs before the release. In scratch runs outside the
-deck, the residuals changed by less than 0.1% when the maximum step went
+0.2% of the step. In scratch runs outside the deck, the residuals changed by less than 0.1% when the maximum step went
 from 0.2 ns to 0.05 ns and the relative tolerance from 1e-4 to 1e-5.
 
 Comparison with the allowance
@@ -255,23 +257,24 @@ The case holds. With 10 um channels and the gates fully back at the
 baseline, the bank still returns about 0.19 pC to 0.22 pC to IN after RST is
 released, which is 78 to 91 times the 2.4 fC allowance and 16 to 18 times
 the 12 fC that the model's own baseline capacitance would allow. The
-quasi-static card shows 0.02 fC in the same run, so every bench with the
-kit's default card passes and hides the effect. The time constant is about
+quasi-static card shows 0.02 fC in the same run, so a bench with the kit's
+default card cannot see the effect. The time constant is about
 32 ns rather than the estimated 50 ns, but that does not change the
 outcome.
 
 With L = 3 um and the same gate area, the residual drops to 0.2 fC with the
 NQS card and 0.7 fC with the segmented channel, which is under the 2.4 fC
-allowance with a margin of 3 or more. Slow_hot gives the same picture.
+allowance with a margin of 3 or more. Slow_hot gives the same picture, with
+0.20 pC to 0.22 pC for L = 10 um and at most 0.9 fC for L = 3 um.
 
 The shorter channel helps only when the gate is settled at the release.
 With the 20 ns return the gate is still 31 mV from the baseline, and the
 quasi-static card alone returns 62 fC to 89 fC for the single device, at
 both lengths. A reset loop with a 20 ns time constant therefore misses the
 1% baseline even without NQS, and with L = 3 um the NQS card adds another
-15 fC on top of the rfqs copy. The reset loop must bring the gate inside the 1% band
-before the release for the L = 3 um result to apply, and a 20 ns time
-constant does not do that within the 55.6 ns of P4.
+15 fC on top of the rfqs copy. The reset loop must bring the gate inside the
+1% band before the release for the L = 3 um result to apply, and a 20 ns
+time constant does not do that within the 55.6 ns of P4.
 
 This study holds IN on an ideal source and drives the gate directly, so it
 does not include the amplifier loop, the mode switches, the reset switch's
