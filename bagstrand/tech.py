@@ -9,12 +9,9 @@ from pathlib import Path
 KIT = "ihp-sg13g2"
 DBU = 0.001
 
-# Tracks of the kit's digital platform: Metal2 pitch in x, Metal1 pitch in y
-GRID_X = 0.48
-GRID_Y = 0.42
-
 RULES_FILE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 LAYERS_FILE = "libs.tech/klayout/tech/sg13g2.lyp"
+TRACKS_FILE = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 
 LAYER_NAMES = {
     "activ": "Activ.drawing",
@@ -45,6 +42,7 @@ class Tech:
     root: Path
     rules: dict
     layers: dict
+    pitches: dict
 
     def rule(self, name):
         """Rule value in um, by the deck's key such as 'Cnt_a'"""
@@ -64,6 +62,16 @@ class Tech:
     @property
     def grid(self):
         return self.rule("grid")
+
+    @property
+    def grid_x(self):
+        """Routing grid in x, the pitch of the vertical Metal2 tracks"""
+        return self.pitches["Metal2"]
+
+    @property
+    def grid_y(self):
+        """Routing grid in y, the pitch of the horizontal Metal1 tracks"""
+        return self.pitches["Metal1"]
 
 
 def _kit_root(kit):
@@ -113,6 +121,28 @@ def _read_layers(root):
     return layers
 
 
+def _read_pitches(root):
+    path = root / TRACKS_FILE
+    if not path.is_file():
+        raise TechError(f"technology LEF {path} is missing")
+    text = path.read_text(errors="replace")
+
+    # Take each routing layer's pitch from its LAYER block
+    pitches = {}
+    for metal in ("Metal1", "Metal2"):
+        block = re.search(rf"^LAYER\s+{metal}\s*$(.*?)^END\s+{metal}\s*$", text, re.S | re.M)
+        if not block:
+            raise TechError(f"layer {metal} is missing from {path}")
+        pitch = re.search(r"^\s*PITCH\s+([0-9.]+)\s*;", block.group(1), re.M)
+        offset = re.search(r"^\s*OFFSET\s+([0-9.]+)\s*;", block.group(1), re.M)
+        if not pitch:
+            raise TechError(f"layer {metal} in {path} has no single PITCH")
+        if offset and float(offset.group(1)) != 0:
+            raise TechError(f"layer {metal} in {path} has a track offset of {offset.group(1)} um, which the grid does not allow")
+        pitches[metal] = float(pitch.group(1))
+    return pitches
+
+
 _cache = {}
 
 
@@ -121,7 +151,8 @@ def load(kit=KIT):
     root = _kit_root(kit)
     key = (kit, str(root))
     if key not in _cache:
-        _cache[key] = Tech(kit=kit, root=root, rules=_read_rules(root), layers=_read_layers(root))
+        _cache[key] = Tech(kit=kit, root=root, rules=_read_rules(root), layers=_read_layers(root),
+                           pitches=_read_pitches(root))
     return _cache[key]
 
 

@@ -84,9 +84,10 @@ across the whole width. Half of every spacing rule is kept inside the
 boundary, whose edges lie on the routing grid, so copies abut in x and y,
 mirrored or not.
 
-The routing grid is 0.48 um in x and 0.42 um in y. Every pin is centred on a
-grid point, in the grid column nearest the middle of the cell and on the row
-of its own strap.
+The routing grid is the pitch of the kit's Metal2 tracks in x and of its
+Metal1 tracks in y (0.48 um and 0.42 um), read from the kit's technology LEF.
+Every pin is centred on a grid point, in the grid column nearest the middle of
+the cell and on the row of its own strap.
 
 .. list-table::
    :header-rows: 1

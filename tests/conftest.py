@@ -24,7 +24,7 @@ def kit_copy(tmp_path, monkeypatch):
     from bagstrand import tech
     real = Path(os.environ["PDK_ROOT"]) / tech.KIT
     copy = tmp_path / "pdk" / tech.KIT
-    for relative in (tech.RULES_FILE, tech.LAYERS_FILE):
+    for relative in (tech.RULES_FILE, tech.LAYERS_FILE, tech.TRACKS_FILE):
         target = copy / relative
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_bytes((real / relative).read_bytes())

@@ -47,8 +47,8 @@ def test_gate_count_and_boundary(kind, nf, dummies):
     assert gates.count() == nf + 2 * dummies
     box = cell.boundary
     assert box.left == 0 and box.bottom == 0
-    assert box.width() % nm(tech.GRID_X) == 0
-    assert box.height() % nm(tech.GRID_Y) == 0
+    assert box.width() % nm(tech.load().grid_x) == 0
+    assert box.height() % nm(tech.load().grid_y) == 0
     assert cell.cell.bbox() == box
 
 

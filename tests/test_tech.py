@@ -77,3 +77,32 @@ def test_missing_layer(kit_copy):
     path.write_text(path.read_text().replace("<name>Metal2.pin</name>", "<name>Metal2.gone</name>"))
     with pytest.raises(tech.TechError, match="Metal2.pin is missing"):
         tech.load()
+
+
+def test_routing_grid_from_the_track_pitches():
+    kit = tech.load()
+    assert (kit.grid_x, kit.grid_y) == (pytest.approx(0.48), pytest.approx(0.42))
+
+
+def test_missing_technology_lef(kit_copy):
+    (kit_copy / tech.TRACKS_FILE).unlink()
+    with pytest.raises(tech.TechError, match="sg13g2_tech.lef is missing"):
+        tech.load()
+
+
+def test_track_without_pitch(kit_copy):
+    path = kit_copy / tech.TRACKS_FILE
+    text = path.read_text()
+    start = text.index("LAYER Metal2")
+    path.write_text(text[:start] + text[start:].replace("PITCH", "SPACING", 1))
+    with pytest.raises(tech.TechError, match="Metal2 .* no single PITCH"):
+        tech.load()
+
+
+def test_track_with_offset(kit_copy):
+    path = kit_copy / tech.TRACKS_FILE
+    text = path.read_text()
+    start = text.index("LAYER Metal1")
+    path.write_text(text[:start] + text[start:].replace("OFFSET\t0.0", "OFFSET\t0.21", 1))
+    with pytest.raises(tech.TechError, match="Metal1 .* offset of 0.21"):
+        tech.load()

@@ -94,7 +94,7 @@ def _shapes(layout, top, tech, name):
 def check(path, tech=None):
     """Off-grid and unpaired pins of the top cell, worst first"""
     tech = tech or techmodule.load()
-    grid_x, grid_y = nm(techmodule.GRID_X), nm(techmodule.GRID_Y)
+    grid_x, grid_y = nm(tech.grid_x), nm(tech.grid_y)
     layout = _read(path)
 
     # Find the one top cell

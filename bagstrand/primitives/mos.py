@@ -107,7 +107,7 @@ def mos(kind, w, l, nf=1, dummies=0, tech=None):
     tech = tech or techmodule.load()
     _check(kind, w, l, nf, dummies, tech)
     rules = _Rules(tech)
-    grid_x, grid_y = nm(techmodule.GRID_X), nm(techmodule.GRID_Y)
+    grid_x, grid_y = nm(tech.grid_x), nm(tech.grid_y)
     width, gate = nm(w), nm(l)
     gates = nf + 2 * dummies
     name = cell_name(kind, w, l, nf, dummies)
