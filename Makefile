@@ -6,8 +6,6 @@ VENV := .venv
 PY := $(VENV)/bin/python
 GRID := tests/cases/primitives.toml
 
-export PDK ?= ihp-sg13g2
-
 .PHONY: all venv cells test pytest signoff clean
 
 all: cells

@@ -102,7 +102,7 @@ def _contact_row(start, stop, size, space, grid):
     return [first + k * (size + space) for k in range(count)]
 
 
-def mos(kind, w, l, nf=1, dummies=0, tech=None):
+def mos(kind, w, l, nf=1, dummies=0, *, tech=None):
     """Thick-oxide MOS of nf fingers with dummy gates at each end"""
     tech = tech or techmodule.load()
     _check(kind, w, l, nf, dummies, tech)
@@ -219,7 +219,7 @@ def mos(kind, w, l, nf=1, dummies=0, tech=None):
         draw.box("metal2", left_m2, y - rules.m2_width // 2, right_m2, y + rules.m2_width // 2)
 
     # Label the pins on the grid point nearest the middle
-    pin_x = max(grid_x, min(cell_width - grid_x, round(cell_width / 2 / grid_x) * grid_x))
+    pin_x = max(grid_x, min(cell_width - grid_x, (cell_width // 2 + grid_x // 2) // grid_x * grid_x))
     half = rules.cont // 2
     draw.pin("D", "metal2", pin_x, drain_y, half, half)
     draw.pin("G", "metal1", pin_x, gate_y, half, half)
