@@ -106,3 +106,9 @@ def test_missing_rule_stops_the_primitive(kit_copy):
     tech.clear_cache()
     with pytest.raises(tech.TechError, match="Gat_a3"):
         mos("nmos", 1.0, 0.6, 1, 0)
+
+
+def test_names_tell_5_nm_steps_apart():
+    names = {mos("nmos", w, l, 3, 1).name for w in (0.30, 0.305, 0.31) for l in (0.45, 0.455)}
+    assert len(names) == 6
+    assert "nmos_w0p305_l0p455_nf3_d1" in names

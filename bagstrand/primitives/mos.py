@@ -23,8 +23,10 @@ def minimum_length(kind, tech):
 
 
 def cell_name(kind, w, l, nf, dummies):
+    """Name that tells every 5 nm step apart, with p for the decimal point"""
     def text(value):
-        return f"{value:.2f}".replace(".", "p")
+        digits = 2 if nm(value) % 10 == 0 else 3
+        return f"{value:.{digits}f}".replace(".", "p")
     return f"{kind}_w{text(w)}_l{text(l)}_nf{nf}_d{dummies}"
 
 
