@@ -26,7 +26,9 @@ grid. You call it from ``bagstrand.primitives``:
    * - ``w``
      - width of one finger in um
      - at least one contact row across the finger, which is Cnt.a plus twice
-       Cnt.c (0.30 um in the kit)
+       Cnt.c (0.30 um in the kit), and at most the width that keeps the
+       whole finger within LU.b (nmos) or LU.a (pmos) of the body tie
+       (18.79 um)
    * - ``l``
      - gate length in um
      - at least Gat.a3 for nmos or Gat.a4 for pmos (0.45 um and 0.40 um in

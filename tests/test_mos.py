@@ -112,3 +112,10 @@ def test_names_tell_5_nm_steps_apart():
     names = {mos("nmos", w, l, 3, 1).name for w in (0.30, 0.305, 0.31) for l in (0.45, 0.455)}
     assert len(names) == 6
     assert "nmos_w0p305_l0p455_nf3_d1" in names
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_widest_finger_stays_within_latchup_reach(kind):
+    assert mos(kind, 18.79, 0.6).name == f"{kind}_w18p79_l0p60_nf1_d0"
+    with pytest.raises(ParameterError, match=r"w = 18\.795 um is above the widest finger of 18\.79 um"):
+        mos(kind, 18.795, 0.6)

@@ -7,6 +7,7 @@ from bagstrand.shapes import Cell, Drawing, nm, snap_down, snap_up
 
 KINDS = ("nmos", "pmos")
 MIN_LENGTH_RULE = {"nmos": "Gat_a3", "pmos": "Gat_a4"}
+LATCHUP_RULE = {"nmos": "LU_b", "pmos": "LU_a"}
 
 
 class ParameterError(ValueError):
@@ -78,6 +79,7 @@ class _Rules:
         self.nwell_pactiv = r("NW_c1")
         self.nwell_tie = r("NW_e1")
         self.grid = nm(tech.grid)
+        self.latchup = {kind: r(rule) for kind, rule in LATCHUP_RULE.items()}
 
         # Keep half of each spacing inside the boundary
         self.half_activ = r("Act_b") // 2
@@ -130,6 +132,14 @@ def mos(kind, w, l, nf=1, dummies=0, *, tech=None):
     drain_y = source_y + grid_y
     activ_bottom = drain_y + rules.m2_width // 2
     activ_top = activ_bottom + width
+
+    # Keep every part of the finger within latch-up reach of the body tie
+    reach = rules.latchup[kind]
+    if activ_top - rail_top > reach:
+        widest = (reach - (activ_bottom - rail_top)) / 1000
+        raise ParameterError(f"w = {w:g} um is above the widest finger of {widest:g} um that keeps "
+                             f"the {kind} within {LATCHUP_RULE[kind].replace('_', '.')} of its body tie; "
+                             f"use more fingers")
     gate_y = snap_up(activ_top + rules.endcap + rules.bus / 2, grid_y)
     top = max(gate_y + rules.bus // 2 + rules.half_poly, gate_y + rules.column // 2 + rules.half_m1)
     if kind == "pmos":

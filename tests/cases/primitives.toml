@@ -60,6 +60,14 @@ l = 2.00
 nf = 6
 dummies = 2
 
+# Widest finger within latch-up reach of the tie
+[[mos]]
+kind = "nmos"
+w = 18.79
+l = 0.45
+nf = 2
+dummies = 1
+
 # Kit minimum, one finger
 [[mos]]
 kind = "pmos"
@@ -118,3 +126,11 @@ w = 10.00
 l = 0.60
 nf = 6
 dummies = 2
+
+# Widest finger within latch-up reach of the tie
+[[mos]]
+kind = "pmos"
+w = 18.79
+l = 0.40
+nf = 2
+dummies = 1
