@@ -99,11 +99,15 @@ def _read_rules(root):
     return data["drc_rules"]
 
 
+def _read_text(path, what):
+    if not path.is_file():
+        raise TechError(f"{what} {path} is missing")
+    return path.read_text(errors="replace")
+
+
 def _read_layers(root):
     path = root / LAYERS_FILE
-    if not path.is_file():
-        raise TechError(f"layer properties file {path} is missing")
-    text = path.read_text(errors="replace")
+    text = _read_text(path, "layer properties file")
 
     # Pair each layer's name with its layer/datatype source
     found = {}
@@ -123,9 +127,7 @@ def _read_layers(root):
 
 def _read_pitches(root):
     path = root / TRACKS_FILE
-    if not path.is_file():
-        raise TechError(f"technology LEF {path} is missing")
-    text = path.read_text(errors="replace")
+    text = _read_text(path, "technology LEF")
 
     # Take each routing layer's pitch from its LAYER block
     pitches = {}
