@@ -86,23 +86,24 @@ def _kit_root(kit):
     return root
 
 
+def _read_text(path, what):
+    if not path.is_file():
+        raise TechError(f"{what} {path} is missing")
+    try:
+        return path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise TechError(f"{what} {path} cannot be read: {error}") from error
+
+
 def _read_rules(root):
     path = root / RULES_FILE
-    if not path.is_file():
-        raise TechError(f"rule settings file {path} is missing")
     try:
-        data = json.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        data = json.loads(_read_text(path, "rule settings file"))
+    except json.JSONDecodeError as error:
         raise TechError(f"rule settings file {path} cannot be read: {error}") from error
     if not isinstance(data, dict) or not isinstance(data.get("drc_rules"), dict):
         raise TechError(f"rule settings file {path} has no drc_rules table")
     return data["drc_rules"]
-
-
-def _read_text(path, what):
-    if not path.is_file():
-        raise TechError(f"{what} {path} is missing")
-    return path.read_text(errors="replace")
 
 
 def _read_layers(root):
@@ -140,7 +141,8 @@ def _read_pitches(root):
         if not pitch:
             raise TechError(f"layer {metal} in {path} has no single PITCH")
         if offset and float(offset.group(1)) != 0:
-            raise TechError(f"layer {metal} in {path} has a track offset of {offset.group(1)} um, which the grid does not allow")
+            raise TechError(f"layer {metal} in {path} has a track offset of {offset.group(1)} um, "
+                            f"which the grid does not allow")
         pitches[metal] = float(pitch.group(1))
     return pitches
 

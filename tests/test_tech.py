@@ -90,19 +90,27 @@ def test_missing_technology_lef(kit_copy):
         tech.load()
 
 
-def test_track_without_pitch(kit_copy):
+def edit_layer(kit_copy, metal, old, new):
+    """Replace the first match inside one LEF layer block"""
     path = kit_copy / tech.TRACKS_FILE
     text = path.read_text()
-    start = text.index("LAYER Metal2")
-    path.write_text(text[:start] + text[start:].replace("PITCH", "SPACING", 1))
+    start = text.index(f"LAYER {metal}")
+    path.write_text(text[:start] + text[start:].replace(old, new, 1))
+
+
+def test_track_without_pitch(kit_copy):
+    edit_layer(kit_copy, "Metal2", "PITCH", "SPACING")
     with pytest.raises(tech.TechError, match="Metal2 .* no single PITCH"):
         tech.load()
 
 
 def test_track_with_offset(kit_copy):
-    path = kit_copy / tech.TRACKS_FILE
-    text = path.read_text()
-    start = text.index("LAYER Metal1")
-    path.write_text(text[:start] + text[start:].replace("OFFSET\t0.0", "OFFSET\t0.21", 1))
+    edit_layer(kit_copy, "Metal1", "OFFSET\t0.0", "OFFSET\t0.21")
     with pytest.raises(tech.TechError, match="Metal1 .* offset of 0.21"):
+        tech.load()
+
+
+def test_layer_file_that_is_not_text(kit_copy):
+    (kit_copy / tech.LAYERS_FILE).write_bytes(bytes(range(128, 256)))
+    with pytest.raises(tech.TechError, match="layer properties file .* cannot be read"):
         tech.load()
