@@ -3,7 +3,7 @@
 import klayout.db as kdb
 
 from bagstrand import netlist, tech as techmodule
-from bagstrand.shapes import Cell, Pin
+from bagstrand.shapes import Cell, Drawing
 
 # Copies meet side to side, right to right, bottom to bottom and top to bottom
 SLOTS = (
@@ -14,42 +14,34 @@ SLOTS = (
 )
 
 
-def _placement(rotation, column, row, width, height):
+def _placement(rotation, column, row, boundary):
     """Flip a copy, then move its boundary into the slot"""
     flipped = kdb.Trans(rotation)
-    box = flipped * kdb.Box(0, 0, width, height)
-    shift = kdb.Trans(column * width - box.left, row * height - box.bottom)
+    box = flipped * boundary
+    shift = kdb.Trans(boundary.left + column * boundary.width() - box.left,
+                      boundary.bottom + row * boundary.height() - box.bottom)
     return shift * flipped
 
 
-def abutment(primitive, shared=("B",), tech=None):
+def abutment(primitive, shared=None, tech=None):
     """Four copies of a primitive abutted in x and y, one in each flip"""
     tech = tech or techmodule.load()
-    layout = primitive.layout
+    shared = primitive.rails if shared is None else shared
     name = f"{primitive.name}_abut"
-    top = layout.create_cell(name)
-    width, height = primitive.boundary.width(), primitive.boundary.height()
-    pins, ports, lines = [], [], []
+    draw = Drawing(name, tech, layout=primitive.layout)
+    ports, lines = [], []
 
     for index, (rotation, column, row) in enumerate(SLOTS):
-        placement = _placement(rotation, column, row, width, height)
-        top.insert(kdb.CellInstArray(primitive.cell.cell_index(), placement))
+        placement = _placement(rotation, column, row, primitive.boundary)
 
         # Name each copy's nets, sharing the rails
-        nets = [port if port in shared else f"{port}_{index}" for port in primitive.ports]
-        ports.extend(net for net in nets if net not in ports)
-        lines.append(f"X{index} {' '.join(nets)} {primitive.name}")
-
-        # Label the copy's pins in the top cell
-        for pin in primitive.pins:
-            net = pin.name if pin.name in shared else f"{pin.name}_{index}"
-            box = placement * pin.box
-            centre = box.center()
-            top.shapes(layout.layer(*tech.layer(f"{pin.layer}_pin"))).insert(box)
-            top.shapes(layout.layer(*tech.layer(f"{pin.layer}_text"))).insert(
-                kdb.Text(net, kdb.Trans(centre.x, centre.y)))
-            pins.append(Pin(net, pin.layer, box))
+        nets = {port: port if port in shared else f"{port}_{index}" for port in primitive.ports}
+        draw.place(primitive, placement, nets)
+        ports.extend(nets[port] for port in primitive.ports if nets[port] not in ports)
+        lines.append(f"X{index} {' '.join(nets[port] for port in primitive.ports)} {primitive.name}")
 
     spice = primitive.netlist + "\n" + netlist.subckt(name, ports, lines)
-    boundary = kdb.Box(0, 0, 2 * width, 2 * height)
-    return Cell(layout, top, ports, pins, boundary, spice, dict(primitive.params, abutment=True))
+    edge = primitive.boundary
+    boundary = kdb.Box(edge.left, edge.bottom, edge.left + 2 * edge.width(), edge.bottom + 2 * edge.height())
+    return Cell(draw.layout, draw.cell, ports, draw.pins, boundary, spice,
+                dict(primitive.params, abutment=True), tuple(shared))

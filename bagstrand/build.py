@@ -6,9 +6,9 @@ import tomllib
 from pathlib import Path
 
 from bagstrand.abutment import abutment
-from bagstrand.primitives import mos
+from bagstrand.primitives import guard_ring, mos
 
-BUILDERS = {"mos": mos}
+BUILDERS = {"mos": mos, "guard_ring": guard_ring}
 
 
 class GridError(ValueError):

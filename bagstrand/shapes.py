@@ -42,10 +42,30 @@ class Cell:
     boundary: kdb.Box
     netlist: str
     params: dict = field(default_factory=dict)
+    rails: tuple = ()
 
     @property
     def name(self):
         return self.cell.name
+
+    def margins(self, layers, tech=None):
+        """Distance from each boundary edge to the nearest shape, by layer, in nm
+
+        Sides run left, bottom, right, top. A layer the cell does not draw is left out.
+        """
+        tech = tech or techmodule.load()
+        found = {}
+        for name in layers:
+            index = self.layout.find_layer(kdb.LayerInfo(*tech.layer(name)))
+            if index is None:
+                continue
+            box = kdb.Region(self.cell.begin_shapes_rec(index)).bbox()
+            if box.empty():
+                continue
+            edge = self.boundary
+            found[name] = (box.left - edge.left, box.bottom - edge.bottom,
+                           edge.right - box.right, edge.top - box.top)
+        return found
 
     def write_gds(self, path):
         options = kdb.SaveLayoutOptions()
@@ -62,10 +82,12 @@ class Cell:
 class Drawing:
     """Shapes of one cell, by the project's layer names"""
 
-    def __init__(self, name, tech=None):
+    def __init__(self, name, tech=None, layout=None):
         self.tech = tech or techmodule.load()
-        self.layout = kdb.Layout()
-        self.layout.dbu = techmodule.DBU
+        if layout is None:
+            layout = kdb.Layout()
+            layout.dbu = techmodule.DBU
+        self.layout = layout
         self.cell = self.layout.create_cell(name)
         self.pins = []
         self._index = {}
@@ -92,3 +114,12 @@ class Drawing:
         self.cell.shapes(self.index(f"{layer}_text")).insert(kdb.Text(name, kdb.Trans(x, y)))
         self.pins.append(Pin(name, layer, box))
         return box
+
+    def place(self, child, placement, nets):
+        """Instance of a cell of the same layout, its pins relabelled here by nets"""
+        self.cell.insert(kdb.CellInstArray(child.cell.cell_index(), placement))
+        for pin in child.pins:
+            box = placement * pin.box
+            centre = box.center()
+            half_width, half_height = box.width() // 2, box.height() // 2
+            self.pin(nets[pin.name], pin.layer, centre.x, centre.y, half_width, half_height)

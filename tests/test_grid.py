@@ -6,7 +6,7 @@ import klayout.db as kdb
 import pytest
 
 from bagstrand import build
-from bagstrand.checks import pin_grid
+from bagstrand.checks import pin_grid, ring
 from bagstrand.primitives.mos import minimum_length, minimum_width
 from bagstrand import tech
 
@@ -24,7 +24,8 @@ def built(tmp_path_factory):
 
 
 def test_grid_covers_the_range():
-    points = [parameters for primitive, parameters in build.load_grid(GRID) if primitive == "mos"]
+    points = [parameters for primitive, parameters in build.load_grid(GRID)
+              if primitive == "mos" and "ring" not in parameters]
     kit = tech.load()
     assert len(points) >= 16
     for kind in ("nmos", "pmos"):
@@ -51,11 +52,31 @@ def test_every_pin_is_on_the_grid(built):
         print(f"pass {path.name}: {result.pins} pins")
 
 
+def test_every_ring_is_closed(built, capsys):
+    assert ring.main(["--grid", str(GRID), "--gds", str(built / "gds")]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 2 * sum(primitive == "guard_ring" or parameters.get("ring", "none") != "none"
+                                 for primitive, parameters in build.load_grid(GRID))
+    print("\n".join(lines))
+
+
+def test_grid_covers_both_rings():
+    points = build.load_grid(GRID)
+    ringed = {(parameters["kind"], parameters["ring"]) for primitive, parameters in points
+              if primitive == "mos" and parameters.get("ring", "none") != "none"}
+    assert ringed == {(kind, name) for kind in ("nmos", "pmos") for name in ("substrate", "nwell")}
+    bare = [parameters["kind"] for primitive, parameters in points if primitive == "guard_ring"]
+    assert sorted(bare) == ["nwell", "nwell", "substrate", "substrate"]
+
+
 def test_signoff_lists_every_cell():
     config = tomllib.loads(CONFIG.read_text())
     assert config["library"]["cells"] == build.cell_names(GRID)
-    joined = {entry["name"] for entry in config.get("cell", []) if entry.get("joined") == ["B"]}
-    assert joined == {name for name in build.cell_names(GRID) if name.endswith("_abut")}
+    joined = {entry["name"]: entry.get("joined") for entry in config.get("cell", [])}
+    for primitive, parameters in build.load_grid(GRID):
+        cell, abut = build.build_point(primitive, parameters)
+        assert joined.pop(abut.name) == list(abut.rails), abut.name
+    assert not joined
 
 
 def test_missing_grid_fails(tmp_path):

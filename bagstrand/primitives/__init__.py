@@ -1,5 +1,7 @@
 """Layout primitives"""
 
-from bagstrand.primitives.mos import ParameterError, mos
+from bagstrand.primitives.mos import mos
+from bagstrand.primitives.parameters import ParameterError
+from bagstrand.primitives.ring import guard_ring
 
-__all__ = ["ParameterError", "mos"]
+__all__ = ["ParameterError", "guard_ring", "mos"]

@@ -3,15 +3,14 @@
 import klayout.db as kdb
 
 from bagstrand import netlist, tech as techmodule
+from bagstrand.primitives import ring as ringmodule
+from bagstrand.primitives.parameters import ParameterError, check_length
 from bagstrand.shapes import Cell, Drawing, nm, snap_down, snap_up
 
 KINDS = ("nmos", "pmos")
+RINGS = ("none",) + tuple(ringmodule.KINDS)
 MIN_LENGTH_RULE = {"nmos": "Gat_a3", "pmos": "Gat_a4"}
 LATCHUP_RULE = {"nmos": "LU_b", "pmos": "LU_a"}
-
-
-class ParameterError(ValueError):
-    """A primitive parameter is out of its range"""
 
 
 def minimum_width(tech):
@@ -38,14 +37,8 @@ def _check(kind, w, l, nf, dummies, tech):
         raise ParameterError(f"nf = {nf!r} is out of range: a whole number of at least 1")
     if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 0:
         raise ParameterError(f"dummies = {dummies!r} is out of range: a whole number of at least 0")
-    grid = nm(tech.grid)
     for name, value, least in (("w", w, minimum_width(tech)), ("l", l, minimum_length(kind, tech))):
-        if not isinstance(value, (int, float)) or isinstance(value, bool):
-            raise ParameterError(f"{name} = {value!r} is not a length in um")
-        if nm(value) < nm(least):
-            raise ParameterError(f"{name} = {value:g} um is below the kit's minimum of {least:g} um for {kind}")
-        if nm(value) % grid:
-            raise ParameterError(f"{name} = {value:g} um is off the {tech.grid} um grid")
+        check_length(name, value, least, tech, limit=f" for {kind}")
 
 
 class _Rules:
@@ -106,10 +99,25 @@ def _contact_row(start, stop, size, space, grid):
     return [first + k * (size + space) for k in range(count)]
 
 
-def mos(kind, w, l, nf=1, dummies=0, *, tech=None):
-    """Thick-oxide MOS of nf fingers with dummy gates at each end"""
+def mos(kind, w, l, nf=1, dummies=0, ring="none", *, ring_width=None, tech=None):
+    """Thick-oxide MOS of nf fingers with dummy gates at each end, in a guard ring if asked"""
     tech = tech or techmodule.load()
     _check(kind, w, l, nf, dummies, tech)
+    if ring not in RINGS:
+        raise ParameterError(f"ring {ring!r} is unknown: use one of {', '.join(RINGS)}")
+    if ring == "none" and ring_width is not None:
+        raise ParameterError(f"ring_width = {ring_width!r} is given without a ring")
+    device = _device(kind, w, l, nf, dummies, tech)
+    if ring == "none":
+        return device
+
+    # Join an nmos body and a substrate ring, which share the substrate anyway
+    net = "B" if (kind, ring) == ("nmos", "substrate") else ringmodule.KINDS[ring].port
+    return ringmodule.ringed(device, ring, ring_width, net, tech=tech)
+
+
+def _device(kind, w, l, nf, dummies, tech):
+    """The transistor and its dummies, without a ring"""
     rules = _Rules(tech)
     grid_x, grid_y = nm(tech.grid_x), nm(tech.grid_y)
     width, gate = nm(w), nm(l)
@@ -241,4 +249,5 @@ def mos(kind, w, l, nf=1, dummies=0, *, tech=None):
     ports = ["D", "G", "S", "B"]
     spice = netlist.mos_subckt(name, kind, w, l, nf, dummies)
     params = {"kind": kind, "w": w, "l": l, "nf": nf, "dummies": dummies}
-    return Cell(draw.layout, draw.cell, ports, draw.pins, kdb.Box(0, 0, cell_width, height), spice, params)
+    return Cell(draw.layout, draw.cell, ports, draw.pins, kdb.Box(0, 0, cell_width, height), spice, params,
+                ("B",))

@@ -134,3 +134,90 @@ w = 18.79
 l = 0.40
 nf = 2
 dummies = 1
+
+# Kit minimum in a substrate ring and in an n-well ring
+[[mos]]
+kind = "nmos"
+w = 0.30
+l = 0.45
+nf = 1
+dummies = 0
+ring = "substrate"
+
+[[mos]]
+kind = "nmos"
+w = 0.30
+l = 0.45
+nf = 1
+dummies = 0
+ring = "nwell"
+
+[[mos]]
+kind = "pmos"
+w = 0.30
+l = 0.40
+nf = 1
+dummies = 0
+ring = "substrate"
+
+[[mos]]
+kind = "pmos"
+w = 0.30
+l = 0.40
+nf = 1
+dummies = 0
+ring = "nwell"
+
+# Large devices in both rings, one with a wider ring
+[[mos]]
+kind = "nmos"
+w = 10.00
+l = 2.00
+nf = 6
+dummies = 2
+ring = "substrate"
+
+[[mos]]
+kind = "nmos"
+w = 10.00
+l = 2.00
+nf = 6
+dummies = 2
+ring = "nwell"
+ring_width = 1.00
+
+[[mos]]
+kind = "pmos"
+w = 10.00
+l = 0.60
+nf = 6
+dummies = 2
+ring = "substrate"
+ring_width = 1.00
+
+[[mos]]
+kind = "pmos"
+w = 10.00
+l = 0.60
+nf = 6
+dummies = 2
+ring = "nwell"
+
+# Bare rings around one grid step and around a large box
+[[guard_ring]]
+kind = "substrate"
+around = [0.00, 0.00, 0.48, 0.42]
+
+[[guard_ring]]
+kind = "substrate"
+around = [0.00, 0.00, 24.00, 12.60]
+width = 1.00
+
+[[guard_ring]]
+kind = "nwell"
+around = [0.00, 0.00, 0.48, 0.42]
+
+[[guard_ring]]
+kind = "nwell"
+around = [0.00, 0.00, 24.00, 12.60]
+width = 1.00
