@@ -13,6 +13,13 @@ def nm(value_um):
     return int(round(value_um * 1000))
 
 
+def name_text(value_um):
+    """Length for a cell name that tells every 5 nm step apart, with p for the point and m for minus"""
+    digits = 2 if nm(value_um) % 10 == 0 else 3
+    sign = "m" if value_um < 0 else ""
+    return sign + f"{abs(value_um):.{digits}f}".replace(".", "p")
+
+
 def snap_up(value, step):
     return int(math.ceil(value / step - 1e-9)) * step
 

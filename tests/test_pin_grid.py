@@ -6,7 +6,7 @@ import klayout.db as kdb
 import pytest
 
 from bagstrand import tech as techmodule
-from bagstrand.checks.pin_grid import PinGridError, UnreadableError, check, main
+from bagstrand.checks.pin_grid import LayoutError, UnreadableError, check, main
 from bagstrand.primitives import mos
 
 
@@ -123,20 +123,20 @@ def test_empty_layout_fails(tmp_path):
     layout.create_cell("empty")
     path = tmp_path / "empty.gds"
     layout.write(str(path))
-    with pytest.raises(PinGridError, match="no shapes"):
+    with pytest.raises(LayoutError, match="no shapes"):
         check(path)
 
 
 def test_two_top_cells_fail(nmos_gds, tmp_path):
     path = edit(nmos_gds, tmp_path / "two.gds", lambda layout, top, tech: layout.create_cell("spare"))
-    with pytest.raises(PinGridError, match="2 top cells"):
+    with pytest.raises(LayoutError, match="2 top cells"):
         check(path)
 
 
 def test_layout_without_pins_fails(nmos_gds, tmp_path):
     layers = delete_layers("metal1_pin", "metal1_text", "metal2_pin", "metal2_text")
     path = edit(nmos_gds, tmp_path / "bare.gds", layers)
-    with pytest.raises(PinGridError, match="no pin box or label"):
+    with pytest.raises(LayoutError, match="no pin box or label"):
         check(path)
 
 

@@ -170,3 +170,8 @@ def test_ring_rules_are_read_at_run_time(kit_copy):
     tech.clear_cache()
     after = guard_ring("nwell", (0, 0, 2.4, 2.1)).boundary
     assert after.width() > before.width()
+
+
+def test_names_carry_the_box_and_its_sign():
+    assert guard_ring("substrate", (-2.4, 1.26, 7.2, 5.04)).name == "ring_sub_w0p30_m2p40_1p26_7p20_5p04"
+    assert guard_ring("nwell", (0, 0, 0.485, 0.42), 0.305).name == "ring_nw_w0p305_0p00_0p00_0p485_0p42"

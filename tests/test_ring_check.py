@@ -6,7 +6,8 @@ import klayout.db as kdb
 import pytest
 
 from bagstrand import build, tech as techmodule
-from bagstrand.checks.ring import RingError, UnreadableError, check, main
+from bagstrand.checks.ring import LayoutError, UnreadableError, check, main
+from bagstrand.primitives import mos
 from bagstrand.primitives.ring import largest_contact_gap
 from bagstrand.shapes import nm
 
@@ -198,13 +199,13 @@ def test_garbled_file_fails(tmp_path):
 def test_empty_layout_fails(tmp_path):
     layout, top = new_layout()
     layout.write(str(tmp_path / "empty.gds"))
-    with pytest.raises(RingError, match="no shapes in top cell ringed"):
+    with pytest.raises(LayoutError, match="no shapes in top cell ringed"):
         check(tmp_path / "empty.gds", "substrate")
 
 
 def test_no_top_cell_fails(tmp_path):
     kdb.Layout().write(str(tmp_path / "bare.gds"))
-    with pytest.raises(RingError, match="no top cell"):
+    with pytest.raises(LayoutError, match="no top cell"):
         check(tmp_path / "bare.gds", "substrate")
 
 
@@ -213,7 +214,7 @@ def test_two_top_cells_fail(tmp_path):
     draw_ring(top, "substrate")
     layout.create_cell("spare")
     layout.write(str(tmp_path / "two.gds"))
-    with pytest.raises(RingError, match="2 top cells"):
+    with pytest.raises(LayoutError, match="2 top cells"):
         check(tmp_path / "two.gds", "substrate")
 
 
@@ -229,7 +230,7 @@ def test_missing_layer_fails(tmp_path, kind, layers, named):
     for layer in layers:
         top.shapes(layout.layer(*techmodule.load().layer(layer))).clear()
     layout.write(str(tmp_path / "bare.gds"))
-    with pytest.raises(RingError, match=f"no shapes on {named} in top cell ringed"):
+    with pytest.raises(LayoutError, match=f"no shapes on {named} in top cell ringed"):
         check(tmp_path / "bare.gds", kind)
 
 
@@ -272,3 +273,36 @@ def test_grid_checks_cell_and_abutment(tmp_path, capsys):
 
     (tmp_path / f"{names[3]}.gds").unlink()
     assert main(["--grid", str(grid), "--gds", str(tmp_path)]) == 2
+
+
+def cut_right_side(tmp_path, kind, ring, layers):
+    """A ringed mos whose ring loses a strip of its right side on some layers"""
+    cell = mos(kind, 1.0, 0.6, 3, 1, ring)
+    device = mos(kind, 1.0, 0.6, 3, 1).boundary
+    ring_cell = cell.layout.cell(f"{cell.name}_ring")
+    middle_y = device.height() // 2
+    strip = kdb.Region(kdb.Box(device.right, middle_y - 1000, ring_cell.bbox().right, middle_y + 1000))
+    for layer in layers:
+        shapes = ring_cell.shapes(cell.layout.layer(*techmodule.load().layer(layer)))
+        kept = kdb.Region(shapes) - strip
+        shapes.clear()
+        shapes.insert(kept)
+    path = tmp_path / f"{cell.name}.gds"
+    cell.write_gds(path)
+    return path
+
+
+CUTS = [([], ""), (["activ"], "0 closed"), (["cont"], "Cont grown by 260 nm is not closed"),
+        (["metal1"], "Metal1 is not closed")]
+
+
+@pytest.mark.parametrize("kind, ring, layers, fault",
+                         [("nmos", "nwell", *cut) for cut in CUTS + [(["nwell"], "NWell is not closed")]]
+                         + [(kind, "substrate", *cut) for kind in ("nmos", "pmos") for cut in CUTS])
+def test_real_ring_with_a_side_cut(tmp_path, kind, ring, layers, fault):
+    result = check(cut_right_side(tmp_path, kind, ring, layers), ring)
+    print(f"{kind} in {ring} ring, cut {layers}: {result.faults}")
+    if fault:
+        assert any(fault in line for line in result.faults), result.faults
+    else:
+        assert result.passed, result.faults

@@ -3,27 +3,14 @@
 import math
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as kdb
 
 from bagstrand import tech as techmodule
+from bagstrand.checks.layout import LayoutError, UnreadableError, read
 from bagstrand.shapes import nm
 
 METALS = ("metal1", "metal2")
-
-
-class PinGridError(RuntimeError):
-    """The layout cannot be checked"""
-
-    def __init__(self, path, cause):
-        super().__init__(f"{path}: {cause}")
-        self.path = str(path)
-        self.cause = cause
-
-
-class UnreadableError(PinGridError):
-    """The file is missing or is not a layout"""
 
 
 @dataclass
@@ -72,18 +59,6 @@ def _offset(value, step):
     return rest if rest <= step // 2 else rest - step
 
 
-def _read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise UnreadableError(path, "no such file")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise UnreadableError(path, f"not a readable layout ({error})") from error
-    return layout
-
-
 def _shapes(layout, top, tech, name):
     index = layout.find_layer(kdb.LayerInfo(*tech.layer(name)))
     if index is None:
@@ -95,22 +70,7 @@ def check(path, tech=None):
     """Off-grid and unpaired pins of the top cell, worst first"""
     tech = tech or techmodule.load()
     grid_x, grid_y = nm(tech.grid_x), nm(tech.grid_y)
-    layout = _read(path)
-
-    # Find the one top cell
-    tops = layout.top_cells()
-    if not tops:
-        raise PinGridError(path, "no top cell")
-    if len(tops) > 1:
-        names = ", ".join(cell.name for cell in tops)
-        raise PinGridError(path, f"{len(tops)} top cells ({names}) where one is expected")
-    top = tops[0]
-    if top.bbox().empty():
-        raise PinGridError(path, f"no shapes in top cell {top.name}")
-
-    # Offsets are counted in database units, read as nm
-    if not math.isclose(layout.dbu, techmodule.DBU):
-        raise PinGridError(path, f"database unit of {layout.dbu} um where {techmodule.DBU} um is expected")
+    layout, top = read(path)
 
     # Collect pin boxes and labels by metal
     found = {}
@@ -120,7 +80,7 @@ def check(path, tech=None):
         found[metal] = (boxes, labels)
     if not any(boxes or labels for boxes, labels in found.values()):
         layers = ", ".join(f"{metal}_{kind}" for metal in METALS for kind in ("pin", "text"))
-        raise PinGridError(path, f"no pin box or label on {layers} in top cell {top.name}")
+        raise LayoutError(path, f"no pin box or label on {layers} in top cell {top.name}")
 
     # Check each box centre and each label position
     bad = []
@@ -166,7 +126,7 @@ def main(arguments=None):
             print(f"fail {path}: {error.cause}")
             status = 2
             continue
-        except PinGridError as error:
+        except LayoutError as error:
             print(f"fail {path}: {error.cause}")
             status = max(status, 1)
             continue

@@ -9,24 +9,12 @@ from pathlib import Path
 import klayout.db as kdb
 
 from bagstrand import build, tech as techmodule
+from bagstrand.checks.layout import LayoutError, UnreadableError, read
 from bagstrand.primitives.ring import KINDS, largest_contact_gap
 from bagstrand.shapes import nm
 
 NAMES = {"substrate": "substrate", "nwell": "n-well"}
 REQUIRED = ("activ", "cont", "metal1")
-
-
-class RingError(RuntimeError):
-    """The layout cannot be checked"""
-
-    def __init__(self, path, cause):
-        super().__init__(f"{path}: {cause}")
-        self.path = str(path)
-        self.cause = cause
-
-
-class UnreadableError(RingError):
-    """The file is missing or is not a layout"""
 
 
 @dataclass
@@ -53,33 +41,6 @@ class RingResult:
     @property
     def worst_gap(self):
         return max((ring.worst_gap for ring in self.rings), default=0)
-
-
-def _read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise UnreadableError(path, "no such file")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise UnreadableError(path, f"not a readable layout ({error})") from error
-    return layout
-
-
-def _top(path, layout):
-    tops = layout.top_cells()
-    if not tops:
-        raise RingError(path, "no top cell")
-    if len(tops) > 1:
-        names = ", ".join(cell.name for cell in tops)
-        raise RingError(path, f"{len(tops)} top cells ({names}) where one is expected")
-    top = tops[0]
-    if top.bbox().empty():
-        raise RingError(path, f"no shapes in top cell {top.name}")
-    if not math.isclose(layout.dbu, techmodule.DBU):
-        raise RingError(path, f"database unit of {layout.dbu} um where {techmodule.DBU} um is expected")
-    return top
 
 
 def _region(layout, top, tech, name):
@@ -169,15 +130,14 @@ def check(path, kind, rings=1, tech=None):
         raise ValueError(f"rings = {rings} is out of range: a whole number of at least 1")
     tech = tech or techmodule.load()
     limit = nm(largest_contact_gap(tech))
-    layout = _read(path)
-    top = _top(path, layout)
+    layout, top = read(path)
 
     # Read the layers and require the ring's own
     required = REQUIRED + tuple(layer for layer in (KINDS[kind].implant, KINDS[kind].well) if layer)
     region = {name: _region(layout, top, tech, name) for name in REQUIRED + ("psd", "nwell", "gatpoly")}
     missing = [techmodule.LAYER_NAMES[name] for name in required if region[name].is_empty()]
     if missing:
-        raise RingError(path, f"no shapes on {', '.join(missing)} in top cell {top.name}")
+        raise LayoutError(path, f"no shapes on {', '.join(missing)} in top cell {top.name}")
 
     # Find the ring diffusion, n+ where no pSD is drawn
     if kind == "substrate":
@@ -300,7 +260,7 @@ def main(arguments=None):
             print(f"fail {path}: {error.cause}")
             status = 2
             continue
-        except RingError as error:
+        except LayoutError as error:
             print(f"fail {path}: {error.cause}")
             status = max(status, 1)
             continue

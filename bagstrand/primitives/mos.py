@@ -5,7 +5,7 @@ import klayout.db as kdb
 from bagstrand import netlist, tech as techmodule
 from bagstrand.primitives import ring as ringmodule
 from bagstrand.primitives.parameters import ParameterError, check_length
-from bagstrand.shapes import Cell, Drawing, nm, snap_down, snap_up
+from bagstrand.shapes import Cell, Drawing, name_text, nm, snap_down, snap_up
 
 KINDS = ("nmos", "pmos")
 RINGS = ("none",) + tuple(ringmodule.KINDS)
@@ -23,11 +23,7 @@ def minimum_length(kind, tech):
 
 
 def cell_name(kind, w, l, nf, dummies):
-    """Name that tells every 5 nm step apart, with p for the decimal point"""
-    def text(value):
-        digits = 2 if nm(value) % 10 == 0 else 3
-        return f"{value:.{digits}f}".replace(".", "p")
-    return f"{kind}_w{text(w)}_l{text(l)}_nf{nf}_d{dummies}"
+    return f"{kind}_w{name_text(w)}_l{name_text(l)}_nf{nf}_d{dummies}"
 
 
 def _check(kind, w, l, nf, dummies, tech):

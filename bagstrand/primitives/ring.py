@@ -6,7 +6,7 @@ import klayout.db as kdb
 
 from bagstrand import netlist, tech as techmodule
 from bagstrand.primitives.parameters import ParameterError, check_length
-from bagstrand.shapes import Cell, Drawing, nm, snap_down, snap_up
+from bagstrand.shapes import Cell, Drawing, name_text, nm, snap_down, snap_up
 
 
 @dataclass(frozen=True)
@@ -54,21 +54,18 @@ def maximum_width(tech):
     return min(tech.rule("Cnt_a") + 2 * tech.rule("LU_d"), tech.rule("M1_f_w"))
 
 
-def _text(value):
-    """Length for a cell name, with p for the point and m for a minus sign"""
-    digits = 2 if nm(value) % 10 == 0 else 3
-    return f"{abs(value):.{digits}f}".replace(".", "p").join(("m" if value < 0 else "", ""))
-
-
 def cell_name(kind, around, width):
-    corners = "_".join(_text(value) for value in around)
-    return f"ring_{KINDS[kind].short}_w{_text(width)}_{corners}"
+    corners = "_".join(name_text(value) for value in around)
+    return f"ring_{KINDS[kind].short}_w{name_text(width)}_{corners}"
 
 
 def convention_margins(tech):
     """What a cell keeps inside its boundary on every side, by layer, in nm"""
-    return {layer: (half,) * 4 for layer, half in
-            ((layer, snap_up(nm(tech.rule(rule)) / 2, nm(tech.grid))) for layer, rule in OWN_SPACING.items())}
+    margins = {}
+    for layer, rule in OWN_SPACING.items():
+        half = snap_up(nm(tech.rule(rule)) / 2, nm(tech.grid))
+        margins[layer] = (half, half, half, half)
+    return margins
 
 
 def _check_kind(kind):
@@ -128,7 +125,6 @@ def _offsets(kind, width, margins, tech):
 
 def plan(kind, box, width, margins, tech):
     """Place the ring around box (nm) for contents with the given margins"""
-    record = KINDS[kind]
     grid_x, grid_y = nm(tech.grid_x), nm(tech.grid_y)
     inner_left, inner_bottom, inner_right, inner_top = _offsets(kind, width, margins, tech)
     outside = max(_offsets(kind, width, convention_margins(tech), tech))
@@ -243,7 +239,7 @@ def ringed(device, kind, width, net, *, tech=None):
     # Plan the ring from what the device keeps inside its boundary
     layers = sorted(OWN_SPACING)
     ring = plan(kind, device.boundary, nm(width), device.margins(layers, tech), tech)
-    name = f"{device.name}_r{KINDS[kind].short}{_text(width)}"
+    name = f"{device.name}_r{KINDS[kind].short}{name_text(width)}"
     inner = Drawing(f"{name}_ring", tech, layout=device.layout)
     draw_ring(inner, kind, ring, nm(width), tech)
     ring_cell = Cell(inner.layout, inner.cell, [KINDS[kind].port], inner.pins, ring.boundary, "")
