@@ -16,8 +16,8 @@ def mos_line(name, drain, gate, source, body, kind, w, l, ng):
 
 def subckt(name, ports, lines):
     """A subcircuit in the order of its ports"""
-    body = "\n".join(lines)
-    return f".subckt {name} {' '.join(ports)}\n{body}\n.ends {name}\n"
+    body = "".join(f"{line}\n" for line in lines)
+    return f".subckt {name} {' '.join(ports)}\n{body}.ends {name}\n"
 
 
 def mos_subckt(name, kind, w, l, nf, dummies):

@@ -3,10 +3,10 @@ Design review
 
 This page lists the faults that were found in the plan of the amplifier, the
 oscillator and the library, how the plan was changed for each, and which test
-or run will show that the change holds. Apart from the varactor study of
-case C1, none of these tests exists yet, because neither the guard rings nor
-anything of the amplifier, the oscillator or their benches is built. Each row
-says which part must be built before its test can run.
+or run will show that the change holds. Apart from the ring tests of finding
+R4 and the varactor study of case C1, none of these tests exists yet, because
+nothing of the amplifier, the oscillator or their benches is built. Each of
+the other rows says which part must be built before its test can run.
 
 First review
 ------------
@@ -78,9 +78,18 @@ the plan was changed.
      - Activ with its implant and Metal1 must each form one polygon with one
        hole. The contacts are first grown by half the largest gap allowed in
        the ring's contact row and then held to the same test.
-     - Not built yet. Its tests come with the guard rings. The whole grid
-       must pass, and a patch that removes the contacts of one side or one
-       side of Activ must fail.
+     - ``tests/test_ring_check.py`` must fail a ring with one side of Activ,
+       the contacts of one side, one side of Metal1 or one side of NWell
+       removed. A strip cut from one side of the rings that ``mos`` draws
+       must fail in the same way, while the uncut ring passes. A contact gap
+       at the limit must pass and one 5 nm wider must fail, a device outside
+       the ring must fail, and the wider of two unequal gaps must be reported
+       in either order. A missing file, a file that is not GDS, an empty
+       layout, a missing layer and an unlabelled ring must each fail.
+       ``tests/test_grid.py::test_every_ring_is_closed`` runs the check on the
+       whole grid, which must pass. The fault ``ring_segment_deleted`` in
+       ``signoff/primitives.toml`` removes one side of every ring, and signoff
+       reported it caught in the run of 2026-12-22.
    * - R5
      - The supply figure was taken without input, so it missed the current
        of full-scale frames (about 26 uA more in mode 3 while the follower

@@ -1,5 +1,5 @@
-MOS primitive
-=============
+MOS primitive and guard rings
+=============================
 
 The MOS primitive draws a thick-oxide transistor of several fingers, with
 dummy gates at each end, as a cell that abuts its neighbours on the routing
@@ -39,8 +39,15 @@ grid. You call it from ``bagstrand.primitives``:
    * - ``dummies``
      - dummy gates at each end, default 0
      - a whole number of at least 0
+   * - ``ring``
+     - guard ring around the transistor, default ``"none"`` (see `Guard
+       rings`_)
+     - ``"none"``, ``"substrate"`` or ``"nwell"``
+   * - ``ring_width``
+     - width of the ring in um, default the minimum
+     - as ``width`` of ``guard_ring``, and only with a ring
 
-Both lengths must also lie on the kit's 5 nm grid. Every rule value is read
+``w`` and ``l`` must also lie on the kit's 5 nm grid. Every rule value is read
 from the kit's DRC settings when the cell is drawn. You can pass a
 technology loaded with ``bagstrand.tech.load()`` as the keyword ``tech``,
 otherwise ``mos`` loads it from ``PDK_ROOT`` itself.
@@ -156,22 +163,28 @@ this array the copies meet right edge to left edge, right edge to right edge,
 bottom edge to bottom edge and top edge to bottom edge. Left edge to left edge
 and top edge to top edge are not drawn. The result is a ``Cell`` named after
 the primitive with ``_abut`` appended. The pins of copy k (0 to 3) are
-relabelled ``D_k``, ``G_k`` and ``S_k``, while all four B pins keep the name
-B. The four B rails do not touch, because each copy keeps its half spacing,
-and the level above is expected to join them. The sign-off configuration says
-so with ``joined = ["B"]``. These cells exist so that the DRC deck sees copies
-that abut in each of these four ways.
+relabelled ``D_k``, ``G_k`` and ``S_k``, while the rails keep their names in
+all four copies. The rails are B and, in a cell with a guard ring, the ring's
+port, and a bare ring's only rail is its port. The rails of the four copies
+do not touch, because each copy keeps its half spacing, and the level above is
+expected to join them. The sign-off configuration says so for each abutment
+cell with a list such as ``joined = ["B", "VDD"]``. These cells exist so that
+the DRC deck sees copies that abut in each of these four ways.
 
 Parameter grid
 --------------
 
 The points that are built and checked are listed in
-``tests/cases/primitives.toml``, one ``[[mos]]`` table each. ``make`` draws
-every point and its abutment cell and writes them to
-``build/gds/NAME.gds`` and ``build/spice/NAME.spice``. ``signoff`` runs the
-kit's DRC deck, LVS and extraction on each cell that
-``signoff/primitives.toml`` lists, so a new point must be added to both
-files.
+``tests/cases/primitives.toml``, one ``[[mos]]`` or ``[[guard_ring]]`` table
+each, whose keys are the parameters of the call. Besides the transistors
+without a ring, the grid holds eight transistors in guard rings, nmos and pmos
+each in both rings at the minimum size and at a large size, two of them with a
+1 um ring. It also holds four bare rings, each kind around 0.48 x 0.42 um and
+around 24 x 12.6 um, the large ones 1 um wide. ``make`` draws every point and
+its abutment cell and writes them to ``build/gds/NAME.gds`` and
+``build/spice/NAME.spice``. ``signoff`` runs the kit's DRC deck, LVS and
+extraction on each cell that ``signoff/primitives.toml`` lists, so a new point
+must still be added to both files.
 
 Characterisation
 ----------------
@@ -215,5 +228,339 @@ parasitics of the cell are small.
 Guard rings
 -----------
 
-Guard rings are not built yet. When they are, ``mos`` gains a ``ring``
-option that draws one around the cell.
+A guard ring is a closed band of tap diffusion with a Metal1 strap over it and
+a row of contacts between the two, drawn around a box. The substrate ring is
+p+ Activ under pSD and ties the substrate to VSS. The n-well ring is n+ Activ
+in an NWell of its own and ties that well to VDD. You can draw a bare ring
+around any box, or have ``mos`` draw a transistor inside a ring.
+
+.. code-block:: python
+
+   from bagstrand.primitives import guard_ring
+
+   ring = guard_ring("substrate", (0.0, 0.0, 0.48, 0.42))
+   ring.write_gds("ring.gds")
+   ring.write_spice("ring.spice")
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 50 38
+
+   * - Parameter
+     - Meaning
+     - Range
+   * - ``kind``
+     - ``"substrate"`` for the ring tied to VSS or ``"nwell"`` for the ring
+       tied to VDD
+     - one of the two
+   * - ``around``
+     - the box that the ring guards, as (left, bottom, right, top) in um
+     - on the kit's 5 nm grid, and not empty
+   * - ``width``
+     - width of the diffusion on each side in um, default the minimum
+     - at least the largest of Act.a, M1.a and Cnt.a plus twice Cnt.c
+       (0.30 um in the kit), and at most the smaller of Cnt.a plus twice
+       LU.d and the Metal1 width above which M1.f applies (10 um), on the
+       5 nm grid
+
+As for ``mos``, you can pass a technology as the keyword ``tech``. The call
+returns a ``Cell`` with the same attributes. Its name gives the kind, the
+width and the corners of the box, with ``p`` for the decimal point and ``m``
+for a minus sign (``ring_sub_w0p30_0p00_0p00_0p48_0p42`` for the call above,
+and ``ring_nw_`` at the start for an n-well ring). The ring is drawn in the
+coordinates of the box, so its boundary does not start at the origin.
+
+Layout
+~~~~~~
+
+Activ and Metal1 are drawn as four sides of the given width that close at the
+corners. pSD encloses the diffusion of the substrate ring by pSD.c1, and an
+NWell encloses that of the n-well ring by NW.e1. One row of contacts runs
+along the middle of every side, corners included. The contacts are spread
+evenly at Cnt.b or more, so every gap between neighbours stays below Cnt.a
+plus twice Cnt.b, the largest gap that the ring continuity check allows.
+Thick gate oxide covers the whole ring and its box, as in every cell of the
+3.3 V library.
+
+Every layer of the ring but the thick oxide lies outside the box. On its
+inner side the ring keeps every rule of the table below from what lies in the
+box. Around a plain box it counts on the contents keeping half of each
+same-layer spacing inside the box, as every library cell does at its boundary.
+Around a transistor drawn with the ``ring`` option it uses the margins that
+the device cell really keeps, as ``Cell.margins`` reports them, which makes
+the ring tighter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - Ring layer
+     - Guarded layer
+     - Substrate ring
+     - N-well ring
+   * - Activ
+     - Activ
+     - Act.b
+     - Act.b
+   * - Activ
+     - GatPoly
+     - Gat.d
+     - Gat.d
+   * - Activ
+     - NWell
+     - NW.f1
+     -
+   * - Activ
+     - pSD
+     -
+     - pSD.d1
+   * - pSD
+     - Activ
+     - pSD.d
+     -
+   * - pSD
+     - pSD
+     - pSD.b
+     -
+   * - pSD
+     - GatPoly
+     - pSD.j1
+     -
+   * - NWell
+     - Activ
+     -
+     - NW.d1 and NW.f1
+   * - NWell
+     - NWell
+     -
+     - NW.b1
+   * - Cont
+     - Cont
+     - Cnt.b
+     - Cnt.b
+   * - Cont
+     - GatPoly
+     - Cnt.f
+     - Cnt.f
+   * - Metal1
+     - Metal1
+     - M1.e
+     - M1.e
+
+On its outer side the ring keeps the same rules from a neighbour that holds
+half of each spacing inside its own boundary, and its diffusion stays at least
+TGO.a inside the edge of the thick oxide. The boundary then snaps out to the
+routing grid, so that rings abut like the transistors.
+
+The ring has one pin, on the Metal1 of the bottom side, in the grid column at
+the middle of the box or the one just left of it. The bottom side is lowered
+until its middle lies on a grid row, so the pin sits on a grid point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 15 15 60
+
+   * - Pin
+     - Layer
+     - Net
+     - Description
+   * - VSS
+     - Metal1
+     - substrate
+     - bottom side of a substrate ring
+   * - VDD
+     - Metal1
+     - n-well
+     - bottom side of an n-well ring
+
+Transistors in a ring
+~~~~~~~~~~~~~~~~~~~~~
+
+With ``ring`` set to ``"substrate"`` or ``"nwell"``, ``mos`` draws the
+transistor as above and a ring of ``ring_width`` around it:
+
+.. code-block:: python
+
+   cell = mos("pmos", 2.0, 1.0, nf=4, dummies=1, ring="nwell")
+
+The cell's name is that of the transistor with the ring's kind and width
+appended (``pmos_w2p00_l1p00_nf4_d1_rnw0p30`` for the call above, and
+``_rsub`` for a substrate ring). The cell holds the transistor's cell and a
+ring cell of the same name with ``_ring`` appended, both placed so that the
+boundary starts at the origin. The transistor's pins stay where its own cell
+puts them, and the ring's pin is on the bottom side of the ring as above. The
+ports are those of the transistor followed by the ring's port.
+
+An nmos in a substrate ring is the exception. The ring and the body tap sit in
+the same substrate, and extraction joins them into one net, so the ring's pin
+is labelled B and the cell has no separate ring port.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Transistor
+     - Ring
+     - Ring pin
+     - Ports
+   * - nmos
+     - substrate
+     - B
+     - D, G, S, B
+   * - nmos
+     - nwell
+     - VDD
+     - D, G, S, B, VDD
+   * - pmos
+     - substrate
+     - VSS
+     - D, G, S, B, VSS
+   * - pmos
+     - nwell
+     - VDD
+     - D, G, S, B, VDD
+
+Subcircuit
+~~~~~~~~~~
+
+The netlist of a transistor in a ring holds the transistor's own subcircuit
+and a wrapper that places it once, whose port list adds the ring's port. For
+the call above it reads:
+
+.. code-block:: text
+
+   .subckt pmos_w2p00_l1p00_nf4_d1 D G S B
+   XM1 D G S B sg13_hv_pmos w=8u l=1u ng=4
+   XDL1 S B B B sg13_hv_pmos w=2u l=1u ng=1
+   XDR1 S B B B sg13_hv_pmos w=2u l=1u ng=1
+   .ends pmos_w2p00_l1p00_nf4_d1
+
+   .subckt pmos_w2p00_l1p00_nf4_d1_rnw0p30 D G S B VDD
+   X1 D G S B pmos_w2p00_l1p00_nf4_d1
+   .ends pmos_w2p00_l1p00_nf4_d1_rnw0p30
+
+The subcircuit of a bare ring holds no device, only its port.
+
+Errors
+~~~~~~
+
+A parameter out of its range raises ``ParameterError`` with the name of the
+parameter and its limit, as for ``mos``. This covers an unknown ``ring`` of
+``mos`` and a ``ring_width`` given without a ring.
+
+Ring continuity check
+~~~~~~~~~~~~~~~~~~~~~
+
+A ring with a side or a run of contacts missing is still one connected net,
+so extraction and LVS cannot tell an open ring from a closed one. The ring
+continuity check therefore looks at the geometry of the top cell. It takes the
+ring diffusion to be Activ under pSD for a substrate ring and Activ without
+pSD for an n-well ring. The largest gap it allows between neighbouring
+contacts is Cnt.a plus twice Cnt.b (0.52 um in the kit). The check requires
+the following:
+
+* The top cell holds exactly the expected number of closed rings of that
+  diffusion.
+* The Activ of each ring, the Metal1 over it, for an n-well ring the NWell
+  around it, and its contacts grown by half the largest gap each form one
+  polygon with one hole.
+* The ring's Metal1 carries a label in the top cell itself.
+* Every gate lies inside the holes of all these layers of one ring.
+* No gap between neighbouring contacts along a ring is wider than the largest
+  gap. The check reports the worst gap of each ring.
+
+You can run the check over every ringed point of the grid and its abutment
+cell, or on layouts of your own, giving the kind and the number of rings the
+top cell must hold (1 unless given):
+
+.. code-block:: text
+
+   python -m bagstrand.checks.ring --grid tests/cases/primitives.toml --gds build/gds
+   python -m bagstrand.checks.ring --kind substrate --rings 4 FILE.gds ...
+
+Each file gets one line beginning with ``pass`` or ``fail``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Exit code
+     - Meaning
+   * - 0
+     - every file passed
+   * - 1
+     - a ring failed, a layout could not be checked (no top cell, more than
+       one, no shapes, a database unit other than 1 nm or a missing ring
+       layer), or the grid holds no ringed point
+   * - 2
+     - a file is missing or is not a readable layout, or the arguments, the
+       kit or the grid cannot be read
+
+pytest runs the check over every ringed point of the grid.
+
+Results
+~~~~~~~
+
+The guard rings were built and checked in the sign-off run below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Run
+     - ``signoff run signoff/primitives.toml`` on 2026-12-22
+   * - DRC
+     - passed on all 60 cells
+   * - Extraction
+     - passed on all 60 cells
+   * - LVS
+     - passed on the 52 cells that hold devices, among them every transistor
+       in a ring and its abutment cell
+   * - LVS of bare rings
+     - refused on the 8 bare-ring cells ("the schematic holds no device"),
+       which is listed as a tool row on the pending list
+       (``signoff/pending``) with the ring continuity check in its place
+   * - Fault ``ring_segment_deleted``
+     - reported caught
+
+On the same build the ring continuity check passed on every ringed cell, with
+a worst contact gap between 185 nm and 210 nm. The cell areas from that run,
+in um2, are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Cell
+     - No ring
+     - Substrate ring
+     - N-well ring
+   * - nmos 0.30/0.45, nf 1
+     - 5.6448
+     - 19.354
+     - 64.512
+   * - pmos 0.30/0.40, nf 1
+     - 21.773
+     - 44.554
+     - 129.83
+   * - nmos 10/2, nf 6, 2 dummies
+     - 314.5
+     - 395.14
+     - 644.31 (1 um ring)
+   * - pmos 10/0.6, nf 6, 2 dummies
+     - 197.57
+     - 312.08 (1 um ring)
+     - 431.83
+   * - bare ring around 0.48 x 0.42 um
+     -
+     - 11.29
+     - 51.408
+   * - bare ring around 24 x 12.6 um, 1 um wide
+     -
+     - 444.33
+     - 685.44
+
+The n-well ring is large. Under thick oxide its NWell must enclose the
+diffusion by NW.e1 (0.62 um) on both sides, and it must stay NW.b1 (1.8 um)
+from any well of another net, such as the well of a pmos inside it or of a
+neighbouring cell.

@@ -297,7 +297,8 @@ CUTS = [([], ""), (["activ"], "0 closed"), (["cont"], "Cont grown by 260 nm is n
 
 
 @pytest.mark.parametrize("kind, ring, layers, fault",
-                         [("nmos", "nwell", *cut) for cut in CUTS + [(["nwell"], "NWell is not closed")]]
+                         [(kind, "nwell", *cut) for kind in ("nmos", "pmos")
+                          for cut in CUTS + [(["nwell"], "NWell is not closed")]]
                          + [(kind, "substrate", *cut) for kind in ("nmos", "pmos") for cut in CUTS])
 def test_real_ring_with_a_side_cut(tmp_path, kind, ring, layers, fault):
     result = check(cut_right_side(tmp_path, kind, ring, layers), ring)

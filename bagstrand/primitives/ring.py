@@ -40,7 +40,7 @@ OWN_SPACING = {"activ": "Act_b", "gatpoly": "Gat_b", "cont": "Cnt_b", "metal1": 
 
 
 def largest_contact_gap(tech):
-    """Widest gap of the contact row, just short of room for one more contact"""
+    """Widest gap the contact row may leave, room for exactly one more contact"""
     return tech.rule("Cnt_a") + 2 * tech.rule("Cnt_b")
 
 
@@ -51,6 +51,7 @@ def minimum_width(tech):
 
 def maximum_width(tech):
     """Widest ring whose diffusion stays within LU.d of its contact row and whose metal is not wide"""
+    # The settings hold LU.d for well ties only; the deck fixes LU.d1 for substrate ties at the same value
     return min(tech.rule("Cnt_a") + 2 * tech.rule("LU_d"), tech.rule("M1_f_w"))
 
 

@@ -1,6 +1,6 @@
 # bagstrand
 
-bagstrand is a Python library of 3.3 V layout primitives for the IHP SG13G2 process, drawn with klayout.db, and the blocks built from it: a charge-sensitive amplifier with dynamic signal compression for X-ray pixels and the ring oscillator that makes its four frame phases. The first primitive, the thick-oxide MOS transistor with end dummies, is built and signed off; the rest of the library and both blocks follow.
+bagstrand is a Python library of 3.3 V layout primitives for the IHP SG13G2 process, drawn with klayout.db, and the blocks built from it: a charge-sensitive amplifier with dynamic signal compression for X-ray pixels and the ring oscillator that makes its four frame phases. The thick-oxide MOS transistor with end dummies and the substrate and n-well guard rings are built. The library's sign-off run ends in `SIGNOFF OPEN`, because `signoff` refuses LVS on a bare ring, which holds no device (see `signoff/pending`). The rest of the library and both blocks are still to come.
 
 ## Set-up
 
@@ -32,7 +32,7 @@ The project needs these tools on the machine and does not install them:
 
 ## Sign-off
 
-`signoff run signoff/primitives.toml` runs the kit's DRC deck, LVS with sizes, extraction and the characterisation rows on every cell of the grid. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+`signoff run signoff/primitives.toml` runs the kit's DRC deck, LVS with sizes, extraction and the characterisation rows on every cell of the grid, except LVS on the bare guard rings, which it refuses. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 ## Layout
 
