@@ -6,7 +6,8 @@ import tomllib
 from pathlib import Path
 
 from bagstrand.abutment import abutment
-from bagstrand.primitives import guard_ring, mos
+from bagstrand.tech import TechError
+from bagstrand.primitives import ParameterError, guard_ring, mos
 
 BUILDERS = {"mos": mos, "guard_ring": guard_ring}
 
@@ -34,7 +35,10 @@ def load_grid(path):
 
 def build_point(primitive, parameters):
     """The cell of one grid point and its abutment cell"""
-    cell = BUILDERS[primitive](**parameters)
+    try:
+        cell = BUILDERS[primitive](**parameters)
+    except (ParameterError, TypeError) as error:
+        raise GridError(f"{primitive} point {parameters} cannot be built: {error}") from error
     return cell, abutment(cell)
 
 
@@ -57,13 +61,17 @@ def main(argv=None):
     (out / "spice").mkdir(parents=True, exist_ok=True)
 
     # Write every cell with its subcircuit
-    points = load_grid(args.grid)
-    for number, (primitive, parameters) in enumerate(points, 1):
-        cell, abut = build_point(primitive, parameters)
-        for item in (cell, abut):
-            item.write_gds(out / "gds" / f"{item.name}.gds")
-            item.write_spice(out / "spice" / f"{item.name}.spice")
-        print(f"built {number}/{len(points)} {cell.name} and {abut.name}", flush=True)
+    try:
+        points = load_grid(args.grid)
+        for number, (primitive, parameters) in enumerate(points, 1):
+            cell, abut = build_point(primitive, parameters)
+            for item in (cell, abut):
+                item.write_gds(out / "gds" / f"{item.name}.gds")
+                item.write_spice(out / "spice" / f"{item.name}.spice")
+            print(f"built {number}/{len(points)} {cell.name} and {abut.name}", flush=True)
+    except (GridError, TechError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
     return 0
 
 

@@ -84,8 +84,9 @@ the plan was changed.
        must fail in the same way, while the uncut ring passes. A contact gap
        at the limit must pass and one 5 nm wider must fail, a device outside
        the ring must fail, and the wider of two unequal gaps must be reported
-       in either order. A missing file, a file that is not GDS, an empty
-       layout, a missing layer and an unlabelled ring must each fail.
+       in either order. One contact taken from a real ring must fail. A
+       missing file, a file that is not GDS, an empty layout, a missing
+       layer and an unlabelled ring must each fail.
        ``tests/test_grid.py::test_every_ring_is_closed`` runs the check on the
        whole grid, which must pass. The fault ``ring_segment_deleted`` in
        ``signoff/primitives.toml`` removes one side of every ring, and signoff

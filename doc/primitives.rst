@@ -277,8 +277,9 @@ Activ and Metal1 are drawn as four sides of the given width that close at the
 corners. pSD encloses the diffusion of the substrate ring by pSD.c1, and an
 NWell encloses that of the n-well ring by NW.e1. One row of contacts runs
 along the middle of every side, corners included. The contacts are spread
-evenly at Cnt.b or more, so every gap between neighbours stays below Cnt.a
-plus twice Cnt.b, the largest gap that the ring continuity check allows.
+evenly at Cnt.b or more. Every gap between neighbours therefore stays short
+of Cnt.a plus twice Cnt.b, the room for one more contact, by at least one grid
+step, which is the largest gap that the ring continuity check allows.
 Thick gate oxide covers the whole ring and its box, as in every cell of the
 3.3 V library.
 
@@ -456,8 +457,9 @@ so extraction and LVS cannot tell an open ring from a closed one. The ring
 continuity check therefore looks at the geometry of the top cell. It takes the
 ring diffusion to be Activ under pSD for a substrate ring and Activ without
 pSD for an n-well ring. The largest gap it allows between neighbouring
-contacts is Cnt.a plus twice Cnt.b (0.52 um in the kit). The check requires
-the following:
+contacts is one 5 nm grid step less than Cnt.a plus twice Cnt.b (0.515 um in
+the kit), so a single contact missing from a row at its least spacing fails.
+The check requires the following:
 
 * The top cell holds exactly the expected number of closed rings of that
   diffusion.

@@ -103,3 +103,17 @@ def test_empty_grid_fails(tmp_path):
     path.write_text("# nothing\n")
     with pytest.raises(build.GridError, match="no points"):
         build.load_grid(path)
+
+
+@pytest.mark.parametrize("point, word", [
+    ('[[mos]]\nkind = "nmos"\nw = 18.795\nl = 0.45\n', "w = 18.795 um is above the widest finger"),
+    ('[[mos]]\nkind = "nmos"\nwidht = 0.30\nl = 0.45\n', "widht"),
+    ('[[guard_ring]]\nkind = "nwell"\naround = [0.0, 0.0, 1.0]\n', "is not a box"),
+])
+def test_bad_point_fails_the_build(tmp_path, capsys, point, word):
+    path = tmp_path / "grid.toml"
+    path.write_text(point)
+    with pytest.raises(build.GridError, match=word):
+        build.cell_names(path)
+    assert build.main(["--grid", str(path), "--out", str(tmp_path / "out")]) == 2
+    assert word in capsys.readouterr().err

@@ -7,7 +7,7 @@ import pytest
 
 from bagstrand import build, tech as techmodule
 from bagstrand.checks.ring import LayoutError, UnreadableError, check, main
-from bagstrand.primitives import mos
+from bagstrand.primitives import guard_ring, mos
 from bagstrand.primitives.ring import largest_contact_gap
 from bagstrand.shapes import nm
 
@@ -21,6 +21,10 @@ OUTSIDE = "device at (2.150, 2.150) um lies outside every ring"
 
 def limit():
     return nm(largest_contact_gap(techmodule.load()))
+
+
+# Grow contacts by half the largest gap, rounded up
+HALF = -(-nm(largest_contact_gap(techmodule.load())) // 2)
 
 
 def contacts(pitch=PITCH):
@@ -110,7 +114,7 @@ def test_open_activ_fails(tmp_path, kind):
 def test_missing_contact_side_fails(tmp_path):
     points = [point for index, point in enumerate(contacts()) if index <= 3 * STEPS]
     result = check(ringed(tmp_path / "open.gds", points=points), "substrate")
-    assert "ring 1: Cont grown by 260 nm is not closed (0 holes)" in result.faults
+    assert f"ring 1: Cont grown by {HALF} nm is not closed (0 holes)" in result.faults
     assert result.rings[0].worst_gap == STEPS * PITCH - CONTACT
     assert result.rings[0].where == pytest.approx((0.15, 2.15))
 
@@ -125,6 +129,18 @@ def test_open_well_fails(tmp_path):
     assert result.faults == ["ring 1: NWell is not closed (0 holes)", OUTSIDE]
 
 
+def test_one_missing_contact_fails_on_a_real_ring(tmp_path):
+    cell = guard_ring("substrate", (0, 0, 4.8, 4.2))
+    contacts = cell.cell.shapes(cell.layout.layer(*techmodule.load().layer("cont")))
+    bottom = sorted((shape for shape in contacts.each() if shape.bbox().bottom < 0),
+                    key=lambda shape: shape.bbox().left)
+    bottom[len(bottom) // 2].delete()
+    cell.write_gds(tmp_path / "missing.gds")
+    result = check(tmp_path / "missing.gds", "substrate")
+    print(f"one contact missing: {result.faults}")
+    assert any("exceeds the largest allowed gap" in fault for fault in result.faults), result.faults
+
+
 def test_largest_gap_passes(tmp_path):
     result = check(ringed(tmp_path / "widest.gds", pitch=limit() + CONTACT), "substrate")
     assert result.passed, result.faults
@@ -137,12 +153,13 @@ def test_gap_past_largest_fails(tmp_path):
     points[5] = (points[5][0] + 5, points[5][1])
     result = check(ringed(tmp_path / "wide.gds", pitch=pitch, points=points), "substrate")
     where = middle(points, 4, 5)
+    centre = (STEPS * pitch + WIDTH) // 2 / 1000
     assert result.rings[0].worst_gap == limit() + 5
     assert result.rings[0].where == pytest.approx(where)
-    assert result.faults == ["ring 1: Cont grown by 260 nm is not closed (0 holes)",
+    assert result.faults == [f"ring 1: Cont grown by {HALF} nm is not closed (0 holes)",
                              f"ring 1: contact gap of {limit() + 5} nm at ({where[0]:.3f}, {where[1]:.3f}) um "
                              f"exceeds the largest allowed gap of {limit()} nm",
-                             "device at (3.550, 3.550) um lies outside every ring"]
+                             f"device at ({centre:.3f}, {centre:.3f}) um lies outside every ring"]
 
 
 def test_gate_outside_fails(tmp_path):
@@ -292,7 +309,7 @@ def cut_right_side(tmp_path, kind, ring, layers):
     return path
 
 
-CUTS = [([], ""), (["activ"], "0 closed"), (["cont"], "Cont grown by 260 nm is not closed"),
+CUTS = [([], ""), (["activ"], "0 closed"), (["cont"], f"Cont grown by {HALF} nm is not closed"),
         (["metal1"], "Metal1 is not closed")]
 
 

@@ -40,8 +40,8 @@ OWN_SPACING = {"activ": "Act_b", "gatpoly": "Gat_b", "cont": "Cnt_b", "metal1": 
 
 
 def largest_contact_gap(tech):
-    """Widest gap the contact row may leave, room for exactly one more contact"""
-    return tech.rule("Cnt_a") + 2 * tech.rule("Cnt_b")
+    """Widest gap the contact row may leave, one grid step short of room for one more contact"""
+    return tech.rule("Cnt_a") + 2 * tech.rule("Cnt_b") - tech.grid
 
 
 def minimum_width(tech):
