@@ -6,7 +6,8 @@ import klayout.db as kdb
 import pytest
 
 from bagstrand import tech as techmodule
-from bagstrand.checks.pin_grid import LayoutError, UnreadableError, check, main
+from bagstrand.checks.layout import LayoutError, UnreadableError
+from bagstrand.checks.pin_grid import check, main
 from bagstrand.primitives import mos
 
 

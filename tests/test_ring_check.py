@@ -6,7 +6,8 @@ import klayout.db as kdb
 import pytest
 
 from bagstrand import build, tech as techmodule
-from bagstrand.checks.ring import LayoutError, UnreadableError, check, main
+from bagstrand.checks.layout import LayoutError, UnreadableError
+from bagstrand.checks.ring import check, main
 from bagstrand.primitives import guard_ring, mos
 from bagstrand.primitives.ring import largest_contact_gap
 from bagstrand.shapes import nm

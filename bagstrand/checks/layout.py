@@ -47,3 +47,22 @@ def read(path):
     if not math.isclose(layout.dbu, techmodule.DBU):
         raise LayoutError(path, f"database unit of {layout.dbu} um where {techmodule.DBU} um is expected")
     return layout, top
+
+
+def report(jobs):
+    """Run each (path, job), print its pass or fail line, and give the exit code
+
+    A job returns (passed, text). The code is 2 if any file cannot be read, else 1 if any fails.
+    """
+    status = 0
+    for path, job in jobs:
+        try:
+            passed, text = job()
+        except UnreadableError as error:
+            passed, text, status = False, error.cause, 2
+        except LayoutError as error:
+            passed, text = False, error.cause
+        print(f"{'pass' if passed else 'fail'} {path}: {text}")
+        if not passed:
+            status = max(status, 1)
+    return status

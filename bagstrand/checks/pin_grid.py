@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from bagstrand import tech as techmodule
-from bagstrand.checks.layout import LayoutError, UnreadableError, read
+from bagstrand.checks.layout import LayoutError, read, report
 from bagstrand.shapes import nm
 
 METALS = ("metal1", "metal2")
@@ -106,6 +106,13 @@ def check(path, tech=None):
     return PinGridResult(str(path), top.name, pins, bad)
 
 
+def _summary(result):
+    if result.passed:
+        return True, f"{result.pins} pins on the grid"
+    details = ", ".join(pin.describe() for pin in result.bad)
+    return False, f"{len(result.bad)} bad pin shapes, worst {result.worst:.1f} nm off, {details}"
+
+
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
     if not arguments:
@@ -118,26 +125,7 @@ def main(arguments=None):
         return 2
 
     # Check every file before choosing the exit code
-    status = 0
-    for path in arguments:
-        try:
-            result = check(path, tech)
-        except UnreadableError as error:
-            print(f"fail {path}: {error.cause}")
-            status = 2
-            continue
-        except LayoutError as error:
-            print(f"fail {path}: {error.cause}")
-            status = max(status, 1)
-            continue
-        if result.passed:
-            print(f"pass {path}: {result.pins} pins on the grid")
-        else:
-            details = ", ".join(pin.describe() for pin in result.bad)
-            print(f"fail {path}: {len(result.bad)} bad pin shapes, worst {result.worst:.1f} nm off, {details}")
-            status = max(status, 1)
-    return status
-
+    return report([(path, lambda path=path: _summary(check(path, tech))) for path in arguments])
 
 if __name__ == "__main__":
     sys.exit(main())

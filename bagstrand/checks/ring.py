@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from bagstrand import build, tech as techmodule
-from bagstrand.checks.layout import LayoutError, UnreadableError, read
+from bagstrand.checks.layout import LayoutError, read, report
 from bagstrand.primitives.ring import KINDS, largest_contact_gap
 from bagstrand.shapes import nm
 
@@ -211,6 +211,14 @@ def _ringed(grid, gds):
     return found
 
 
+def _summary(result):
+    if not result.passed:
+        return False, "; ".join(result.faults)
+    plural = "" if result.expected == 1 else "s"
+    return True, (f"{result.expected} closed {NAMES[result.kind]} ring{plural}, "
+                  f"worst contact gap {result.worst_gap} nm")
+
+
 def _count(text):
     value = int(text)
     if value < 1:
@@ -252,27 +260,8 @@ def main(arguments=None):
         return 1
 
     # Check every file before choosing the exit code
-    status = 0
-    for path, kind, rings in targets:
-        try:
-            result = check(path, kind, rings, tech)
-        except UnreadableError as error:
-            print(f"fail {path}: {error.cause}")
-            status = 2
-            continue
-        except LayoutError as error:
-            print(f"fail {path}: {error.cause}")
-            status = max(status, 1)
-            continue
-        if result.passed:
-            plural = "" if rings == 1 else "s"
-            print(f"pass {path}: {rings} closed {NAMES[kind]} ring{plural}, "
-                  f"worst contact gap {result.worst_gap} nm")
-        else:
-            print(f"fail {path}: {'; '.join(result.faults)}")
-            status = max(status, 1)
-    return status
-
+    return report([(path, lambda target=(path, kind, rings): _summary(check(*target, tech)))
+                   for path, kind, rings in targets])
 
 if __name__ == "__main__":
     sys.exit(main())
