@@ -6,7 +6,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 GRID := tests/cases/primitives.toml
 
-.PHONY: all venv cells test pytest signoff clean
+.PHONY: all venv cells test pytest checks signoff clean
 
 all: cells
 
@@ -23,13 +23,18 @@ venv: $(VENV)/installed
 cells: venv
 	$(PY) -m bagstrand.build --grid $(GRID) --out build
 
-# Run the tests, then sign off the library and compare the lock
-test: pytest signoff
+# Run the tests and the project's checks, then sign off the library and compare the lock
+test: pytest checks signoff
 
 pytest: cells
 	$(PY) -m pytest -q; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no test"; exit 1; fi; \
 	exit $$status
+
+# Check pins and rings of the cells that signoff reads
+checks: cells
+	$(PY) -m bagstrand.checks.pin_grid build/gds/*.gds
+	$(PY) -m bagstrand.checks.ring --grid $(GRID) --gds build/gds
 
 signoff: cells
 	signoff run signoff/primitives.toml | tee build/primitives.signoff.txt; \

@@ -30,7 +30,8 @@ Run the tests and the sign-off with::
 
    make test
 
-This runs pytest, then ``signoff run signoff/primitives.toml`` followed by
+This runs pytest, then the pin-grid and ring continuity checks on the cells
+in ``build/gds``, then ``signoff run signoff/primitives.toml`` followed by
 ``signoff lock``, and finally prints ``signoff/pending``, the list of what is
 not built yet. The output of ``signoff`` is kept in
 ``build/primitives.signoff.txt`` and its report in

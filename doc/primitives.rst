@@ -498,7 +498,8 @@ Each file gets one line beginning with ``pass`` or ``fail``.
      - a file is missing or is not a readable layout, or the arguments, the
        kit or the grid cannot be read
 
-pytest runs the check over every ringed point of the grid.
+``make test`` runs the check on every ringed cell in ``build/gds``, the
+files that ``signoff`` reads, and pytest runs it on a build of its own.
 
 Results
 ~~~~~~~

@@ -8,7 +8,7 @@ On a fresh machine these two commands do all set-up:
 
 ```
 make        # creates .venv and builds every cell of the primitive grid into build/
-make test   # runs pytest, then signoff on the library, then compares the lock
+make test   # runs pytest and the pin and ring checks, then signoff on the library, then compares the lock
 ```
 
 `make test` prints `signoff/pending`, the list of what is not built or not met yet, each row with its reason.
