@@ -6,8 +6,8 @@ import tomllib
 from pathlib import Path
 
 from bagstrand.abutment import abutment
-from bagstrand.tech import TechError
 from bagstrand.primitives import ParameterError, guard_ring, mos
+from bagstrand.tech import TechError
 
 BUILDERS = {"mos": mos, "guard_ring": guard_ring}
 

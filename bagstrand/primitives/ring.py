@@ -199,6 +199,7 @@ def draw_ring(draw, kind, ring, width, tech):
     for side in _sides(ring.outer.enlarged(grow, grow), ring.inner.enlarged(-grow, -grow)):
         draw.box(record.implant or record.well, side.left, side.bottom, side.right, side.top)
 
+    # Draw the contact row
     for x, y in contacts(ring, width, tech):
         draw.box("cont", x, y, x + size, y + size)
 
