@@ -5,18 +5,28 @@ import klayout.db as kdb
 from bagstrand import netlist, tech as techmodule
 from bagstrand.shapes import Cell, Drawing
 
-# Copies meet side to side, right to right, bottom to bottom and top to bottom
+# Copies as (column, row, flipped left-right, flipped top-bottom), in copy order.
+# Each edge meets its own kind and its opposite at least once, and every flip is used.
 SLOTS = (
-    (kdb.Trans.M0, 0, 0),
-    (kdb.Trans.M0, 1, 0),
-    (kdb.Trans.R0, 0, 1),
-    (kdb.Trans.R180, 1, 1),
+    (0, 0, False, False),
+    (1, 0, False, False),
+    (2, 0, True, True),
+    (0, 1, True, False),
+    (1, 1, False, True),
+    (2, 1, False, False),
 )
 
+ROTATIONS = {
+    (False, False): kdb.Trans.R0,
+    (True, False): kdb.Trans.M90,
+    (False, True): kdb.Trans.M0,
+    (True, True): kdb.Trans.R180,
+}
 
-def _placement(rotation, column, row, boundary):
+
+def _placement(column, row, flip_x, flip_y, boundary):
     """Flip a copy, then move its boundary into the slot"""
-    flipped = kdb.Trans(rotation)
+    flipped = kdb.Trans(ROTATIONS[flip_x, flip_y])
     box = flipped * boundary
     shift = kdb.Trans(boundary.left + column * boundary.width() - box.left,
                       boundary.bottom + row * boundary.height() - box.bottom)
@@ -24,15 +34,15 @@ def _placement(rotation, column, row, boundary):
 
 
 def abutment(primitive, shared=None, tech=None):
-    """Four copies of a primitive abutted in x and y, one in each flip"""
+    """Copies of a primitive abutted in x and y so that every pair of edges meets"""
     tech = tech or techmodule.load()
     shared = primitive.rails if shared is None else shared
     name = f"{primitive.name}_abut"
     draw = Drawing(name, tech, layout=primitive.layout)
     ports, lines = [], []
 
-    for index, (rotation, column, row) in enumerate(SLOTS):
-        placement = _placement(rotation, column, row, primitive.boundary)
+    for index, (column, row, flip_x, flip_y) in enumerate(SLOTS):
+        placement = _placement(column, row, flip_x, flip_y, primitive.boundary)
 
         # Name each copy's nets, sharing the rails
         nets = {port: port if port in shared else f"{port}_{index}" for port in primitive.ports}
@@ -41,7 +51,12 @@ def abutment(primitive, shared=None, tech=None):
         lines.append(f"X{index} {' '.join(nets[port] for port in primitive.ports)} {primitive.name}")
 
     spice = primitive.netlist + "\n" + netlist.subckt(name, ports, lines)
+
+    # Cover every slot
     edge = primitive.boundary
-    boundary = kdb.Box(edge.left, edge.bottom, edge.left + 2 * edge.width(), edge.bottom + 2 * edge.height())
+    columns = 1 + max(column for column, _, _, _ in SLOTS)
+    rows = 1 + max(row for _, row, _, _ in SLOTS)
+    boundary = kdb.Box(edge.left, edge.bottom,
+                       edge.left + columns * edge.width(), edge.bottom + rows * edge.height())
     return Cell(draw.layout, draw.cell, ports, draw.pins, boundary, spice,
                 dict(primitive.params, abutment=True), tuple(shared))

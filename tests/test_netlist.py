@@ -5,7 +5,7 @@ import re
 import pytest
 from spicelib import SpiceEditor
 
-from bagstrand.abutment import abutment
+from bagstrand.abutment import SLOTS, abutment
 from bagstrand.primitives import mos
 
 SCALE = {"u": 1e-6, "n": 1e-9}
@@ -59,7 +59,7 @@ def test_abutment_repeats_instances(tmp_path):
     cell = abutment(mos("nmos", 1.0, 0.6, 2, 1))
     circuit = read(cell, tmp_path)
     instances = circuit.get_components()
-    assert instances == ["X0", "X1", "X2", "X3"]
+    assert instances == [f"X{k}" for k in range(len(SLOTS))]
     for k, name in enumerate(instances):
         assert circuit.get_component_nodes(name) == [f"D_{k}", f"G_{k}", f"S_{k}", "B"]
 
@@ -72,11 +72,11 @@ def test_no_multiplier_anywhere():
 def test_abutment_copies_tile_the_boundary():
     cell = abutment(mos("pmos", 1.0, 0.6, 2, 1))
     boxes = [instance.bbox() for instance in cell.cell.each_inst()]
-    assert len(boxes) == 4
+    assert len(boxes) == len(SLOTS)
     area = sum(box.area() for box in boxes)
     assert area == cell.boundary.area()
     for box in boxes:
         assert cell.boundary.contains(box.p1) and cell.boundary.contains(box.p2)
-    for first in range(4):
-        for second in range(first + 1, 4):
+    for first in range(len(SLOTS)):
+        for second in range(first + 1, len(SLOTS)):
             assert (boxes[first] & boxes[second]).area() == 0

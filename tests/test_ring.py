@@ -6,7 +6,7 @@ import klayout.db as kdb
 import pytest
 
 from bagstrand import tech
-from bagstrand.abutment import abutment
+from bagstrand.abutment import SLOTS, abutment
 from bagstrand.primitives import ParameterError, guard_ring, mos
 from bagstrand.primitives import ring as ringmodule
 from bagstrand.shapes import nm
@@ -156,7 +156,7 @@ def test_ring_netlist_keeps_the_device():
 def test_abutted_rings_share_the_ring_net():
     cell = abutment(mos("pmos", 1.0, 0.6, 3, 1, "substrate"))
     assert "VSS" in cell.ports and "B" in cell.ports and "D_3" in cell.ports
-    assert sum(pin.name == "VSS" for pin in cell.pins) == 4
+    assert sum(pin.name == "VSS" for pin in cell.pins) == len(SLOTS)
 
 
 def test_ring_rules_are_read_at_run_time(kit_copy):

@@ -6,6 +6,7 @@ import klayout.db as kdb
 import pytest
 
 from bagstrand import build, tech as techmodule
+from bagstrand.abutment import SLOTS
 from bagstrand.checks.layout import LayoutError, UnreadableError
 from bagstrand.checks.ring import check, main
 from bagstrand.primitives import guard_ring, mos
@@ -287,7 +288,7 @@ def test_grid_checks_cell_and_abutment(tmp_path, capsys):
 
     lines = capsys.readouterr().out.splitlines()
     assert [line.split(":")[0] for line in lines] == [f"pass {tmp_path / name}.gds" for name in names]
-    assert lines[1].startswith(f"pass {tmp_path / names[1]}.gds: 4 closed n-well rings, worst contact gap ")
+    assert lines[1].startswith(f"pass {tmp_path / names[1]}.gds: {len(SLOTS)} closed n-well rings, worst contact gap ")
 
     (tmp_path / f"{names[3]}.gds").unlink()
     assert main(["--grid", str(grid), "--gds", str(tmp_path)]) == 2

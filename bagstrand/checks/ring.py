@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from bagstrand import build, tech as techmodule
+from bagstrand import abutment, build, tech as techmodule
 from bagstrand.checks.layout import LayoutError, read, report
 from bagstrand.primitives.ring import KINDS, largest_contact_gap
 from bagstrand.shapes import nm
@@ -207,7 +207,8 @@ def _ringed(grid, gds):
         else:
             continue
         cell, abut = build.build_point(primitive, parameters)
-        found += [(Path(gds) / f"{cell.name}.gds", kind, 1), (Path(gds) / f"{abut.name}.gds", kind, 4)]
+        found += [(Path(gds) / f"{cell.name}.gds", kind, 1),
+                  (Path(gds) / f"{abut.name}.gds", kind, len(abutment.SLOTS))]
     return found
 
 
