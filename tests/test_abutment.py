@@ -1,0 +1,84 @@
+"""Abutment plan and cells"""
+
+from collections import Counter
+
+import klayout.db as kdb
+import pytest
+
+from bagstrand.abutment import SLOTS, abutment
+from bagstrand.checks import pin_grid
+from bagstrand.primitives import mos
+
+PAIRINGS = {("left", "right"), ("left", "left"), ("right", "right"),
+            ("bottom", "top"), ("bottom", "bottom"), ("top", "top")}
+FLIPS = {(False, False), (True, False), (False, True), (True, True)}
+
+
+def pairings(slots):
+    """Pairs of drawn edges that meet between neighbouring copies"""
+    flips = {(column, row): (flip_x, flip_y) for column, row, flip_x, flip_y in slots}
+    found = []
+    for (column, row), (flip_x, flip_y) in flips.items():
+        if (column + 1, row) in flips:
+            right = "left" if flip_x else "right"
+            left = "right" if flips[column + 1, row][0] else "left"
+            found.append(tuple(sorted((right, left))))
+        if (column, row + 1) in flips:
+            top = "bottom" if flip_y else "top"
+            bottom = "top" if flips[column, row + 1][1] else "bottom"
+            found.append(tuple(sorted((top, bottom))))
+    return found
+
+
+def missing(slots):
+    """Pairings and flips that the plan never shows"""
+    used = {(flip_x, flip_y) for _, _, flip_x, flip_y in slots}
+    return PAIRINGS - set(pairings(slots)), FLIPS - used
+
+
+def test_plan_meets_every_edge_pairing():
+    found = pairings(SLOTS)
+    assert len(found) == 7 and set(found) == PAIRINGS
+    assert missing(SLOTS) == (set(), set())
+
+
+def test_plan_without_a_turned_copy_is_reported():
+    # Draw the turned copy as drawn
+    planted = [(column, row, False, False) if flip_x and flip_y else (column, row, flip_x, flip_y)
+               for column, row, flip_x, flip_y in SLOTS]
+    assert missing(planted) == ({("right", "right"), ("bottom", "bottom")}, {(True, True)})
+
+
+@pytest.mark.parametrize("primitive", [
+    mos("nmos", 0.30, 0.45, 1, 0),
+    mos("pmos", 0.30, 0.40, 1, 0, "nwell"),
+], ids=["nmos", "pmos_nwell_ring"])
+def test_cell_follows_the_plan(tmp_path, primitive):
+    cell = abutment(primitive)
+    edge = primitive.boundary
+    instances = list(cell.cell.each_inst())
+    assert len(instances) == len(SLOTS)
+
+    # Check each copy's flip and slot
+    for instance, (column, row, flip_x, flip_y) in zip(instances, SLOTS):
+        corner = instance.trans * edge.p1
+        assert corner == kdb.Point(edge.left + (column + flip_x) * edge.width(),
+                                   edge.bottom + (row + flip_y) * edge.height())
+
+    # Tile the boundary without overlap
+    boxes = [instance.trans * edge for instance in instances]
+    assert sum(box.area() for box in boxes) == cell.boundary.area()
+    assert all(cell.boundary.contains(box.p1) and cell.boundary.contains(box.p2) for box in boxes)
+    assert all((first & second).area() == 0 for index, first in enumerate(boxes) for second in boxes[index + 1:])
+
+    # Check every pin on the routing grid
+    path = tmp_path / f"{cell.name}.gds"
+    cell.write_gds(path)
+    result = pin_grid.check(path)
+    assert result.passed, [pin.describe() for pin in result.bad]
+    assert result.pins == len(SLOTS) * len(primitive.pins)
+
+    # Count each port once per copy
+    copies = [f"{port}_{index}" for index in range(len(SLOTS)) for port in primitive.ports
+              if port not in primitive.rails]
+    assert Counter(cell.ports) == Counter(copies + list(primitive.rails))
