@@ -1,5 +1,5 @@
 # Primitive parameter grid
-# Each point builds its cell, its subcircuit and an abutment cell of four copies.
+# Each point builds its cell, its subcircuit and an abutment cell of six copies.
 
 # Kit minimum, one finger
 [[mos]]
