@@ -20,13 +20,13 @@ def pairings(slots):
     found = []
     for (column, row), (flip_x, flip_y) in flips.items():
         if (column + 1, row) in flips:
-            right = "left" if flip_x else "right"
-            left = "right" if flips[column + 1, row][0] else "left"
-            found.append(tuple(sorted((right, left))))
+            own = "left" if flip_x else "right"
+            neighbour = "right" if flips[column + 1, row][0] else "left"
+            found.append(tuple(sorted((own, neighbour))))
         if (column, row + 1) in flips:
-            top = "bottom" if flip_y else "top"
-            bottom = "top" if flips[column, row + 1][1] else "bottom"
-            found.append(tuple(sorted((top, bottom))))
+            own = "bottom" if flip_y else "top"
+            neighbour = "top" if flips[column, row + 1][1] else "bottom"
+            found.append(tuple(sorted((own, neighbour))))
     return found
 
 
@@ -43,7 +43,7 @@ def test_plan_meets_every_edge_pairing():
 
 
 def test_plan_without_a_turned_copy_is_reported():
-    # Draw the turned copy as drawn
+    # Place the turned copy unturned
     planted = [(column, row, False, False) if flip_x and flip_y else (column, row, flip_x, flip_y)
                for column, row, flip_x, flip_y in SLOTS]
     assert missing(planted) == ({("right", "right"), ("bottom", "bottom")}, {(True, True)})
