@@ -6,14 +6,18 @@ from bagstrand import netlist, tech as techmodule
 from bagstrand.shapes import Cell, Drawing
 
 # Copies as (column, row, flipped left-right, flipped top-bottom), in copy order.
-# Each edge meets its own kind and its opposite at least once, and every flip is used.
+# Each edge meets its own kind and its opposite, once with the neighbour flipped along the edge
+# and once without, and every flip is used.
 SLOTS = (
     (0, 0, False, False),
     (1, 0, False, False),
     (2, 0, True, True),
-    (0, 1, True, False),
-    (1, 1, False, True),
+    (0, 1, False, True),
+    (1, 1, True, True),
     (2, 1, False, False),
+    (0, 2, True, True),
+    (1, 2, True, False),
+    (2, 2, False, False),
 )
 
 ROTATIONS = {

@@ -6,10 +6,10 @@ import tomllib
 from pathlib import Path
 
 from bagstrand.abutment import abutment
-from bagstrand.primitives import ParameterError, guard_ring, mos
+from bagstrand.primitives import ParameterError, guard_ring, mirror, mos, pair
 from bagstrand.tech import TechError
 
-BUILDERS = {"mos": mos, "guard_ring": guard_ring}
+BUILDERS = {"mos": mos, "guard_ring": guard_ring, "pair": pair, "mirror": mirror}
 
 
 class GridError(ValueError):

@@ -20,6 +20,14 @@ def subckt(name, ports, lines):
     return f".subckt {name} {' '.join(ports)}\n{body}.ends {name}\n"
 
 
+def matched_subckt(name, ports, kind, w, l, devices, dummies):
+    """Matched devices of w-wide fingers with a common source, and the dummies that part them"""
+    lines = [mos_line(f"M{k}", drain, gate, "S", "B", kind, w * fingers, l, fingers)
+             for k, (drain, gate, fingers) in enumerate(devices, 1)]
+    lines += [mos_line(f"D{k}", left, "B", right, "B", kind, w, l, 1) for k, (left, right) in enumerate(dummies, 1)]
+    return subckt(name, ports, lines)
+
+
 def mos_subckt(name, kind, w, l, nf, dummies):
     """MOS with end dummies: nf fingers in parallel, each dummy gate on the rail"""
     ends = ("S", "S" if nf % 2 == 0 else "D")

@@ -28,6 +28,10 @@ LAYER_NAMES = {
     "metal2": "Metal2.drawing",
     "metal2_pin": "Metal2.pin",
     "metal2_text": "Metal2.text",
+    "via2": "Via2.drawing",
+    "metal3": "Metal3.drawing",
+    "metal3_pin": "Metal3.pin",
+    "metal3_text": "Metal3.text",
     "boundary": "prBoundary.drawing",
 }
 

@@ -156,21 +156,19 @@ rule that the file does not hold raises ``bagstrand.tech.TechError``.
 Abutment cells
 --------------
 
-``bagstrand.abutment.abutment(cell)`` places six copies of a cell in two rows
-of three, so that the DRC deck sees every way in which two copies can abut. In
-the lower row the left and middle copies are placed as drawn and the right one
-is turned by 180 degrees. In the upper row the left copy is mirrored about the
-y axis, the middle one is mirrored about the x axis and the right one is placed
-as drawn. Neighbouring copies thus meet left edge to right edge, left edge to
-left edge, right edge to right edge, bottom edge to top edge, bottom edge to
-bottom edge and top edge to top edge, and each of the four orientations
-appears. ``bagstrand.abutment.SLOTS`` lists the copies with their column, row
+``bagstrand.abutment.abutment(cell)`` places nine copies of a cell in three
+rows of three, so that the DRC deck sees every way in which two copies can
+abut. Neighbouring copies meet left edge to right edge, left edge to left edge,
+right edge to right edge, bottom edge to top edge, bottom edge to bottom edge
+and top edge to top edge. Each of these pairings appears twice, once with both
+copies mirrored alike along the shared edge and once with one of them mirrored
+against the other, and each of the four orientations is used.
+``bagstrand.abutment.SLOTS`` lists the copies with their column, row
 and mirroring. The result is a ``Cell`` named after the primitive with
-``_abut`` appended. The copies are numbered 0 to 5 along the lower row and then
-the upper row, and the pins of copy k are relabelled ``D_k``, ``G_k`` and
-``S_k``, while the rails keep their names in all six copies. The rails are B
+``_abut`` appended. The copies are numbered 0 to 8 row by row from the bottom left, and the pins of copy k are relabelled ``D_k``, ``G_k`` and
+``S_k``, while the rails keep their names in all nine copies. The rails are B
 and, in a cell with a guard ring, the ring's port, and a bare ring's only rail
-is its port. The rails of the six copies do not touch, because each copy keeps
+is its port. The rails of the copies do not touch, because each copy keeps
 its half spacing, and the level above is expected to join them. The sign-off
 configuration says so for each abutment cell with a list such as
 ``joined = ["B", "VDD"]``.

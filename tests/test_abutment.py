@@ -14,39 +14,46 @@ PAIRINGS = {("left", "right"), ("left", "left"), ("right", "right"),
 FLIPS = {(False, False), (True, False), (False, True), (True, True)}
 
 
-def pairings(slots):
-    """Pairs of drawn edges that meet between neighbouring copies"""
+def meetings(slots):
+    """Pairs of drawn edges that meet, and whether the two copies share their flip along the edge"""
     flips = {(column, row): (flip_x, flip_y) for column, row, flip_x, flip_y in slots}
     found = []
     for (column, row), (flip_x, flip_y) in flips.items():
         if (column + 1, row) in flips:
+            other_x, other_y = flips[column + 1, row]
             own = "left" if flip_x else "right"
-            neighbour = "right" if flips[column + 1, row][0] else "left"
-            found.append(tuple(sorted((own, neighbour))))
+            neighbour = "right" if other_x else "left"
+            found.append((tuple(sorted((own, neighbour))), flip_y == other_y))
         if (column, row + 1) in flips:
+            other_x, other_y = flips[column, row + 1]
             own = "bottom" if flip_y else "top"
-            neighbour = "top" if flips[column, row + 1][1] else "bottom"
-            found.append(tuple(sorted((own, neighbour))))
+            neighbour = "top" if other_y else "bottom"
+            found.append((tuple(sorted((own, neighbour))), flip_x == other_x))
     return found
 
 
 def missing(slots):
-    """Pairings and flips that the plan never shows"""
+    """Meetings and flips that the plan never shows"""
     used = {(flip_x, flip_y) for _, _, flip_x, flip_y in slots}
-    return PAIRINGS - set(pairings(slots)), FLIPS - used
+    wanted = {(pairing, same) for pairing in PAIRINGS for same in (True, False)}
+    return wanted - set(meetings(slots)), FLIPS - used
 
 
 def test_plan_meets_every_edge_pairing():
-    found = pairings(SLOTS)
-    assert len(found) == 7 and set(found) == PAIRINGS
+    found = meetings(SLOTS)
+    assert len(found) == 12
+    assert {pairing for pairing, _ in found} == PAIRINGS
     assert missing(SLOTS) == (set(), set())
 
 
 def test_plan_without_a_turned_copy_is_reported():
-    # Place the turned copy unturned
+    # Place the turned copies unturned
     planted = [(column, row, False, False) if flip_x and flip_y else (column, row, flip_x, flip_y)
                for column, row, flip_x, flip_y in SLOTS]
-    assert missing(planted) == ({("right", "right"), ("bottom", "bottom")}, {(True, True)})
+    gaps, flips = missing(planted)
+    assert flips == {(True, True)}
+    assert gaps == {(("right", "right"), False), (("left", "left"), False),
+                    (("bottom", "bottom"), False), (("top", "top"), False)}
 
 
 @pytest.mark.parametrize("primitive", [

@@ -202,7 +202,7 @@ def _ringed(grid, gds):
     for primitive, parameters in build.load_grid(grid):
         if primitive == "guard_ring":
             kind = parameters["kind"]
-        elif primitive == "mos" and parameters.get("ring", "none") != "none":
+        elif parameters.get("ring", "none") != "none":
             kind = parameters["ring"]
         else:
             continue

@@ -1,7 +1,8 @@
 """Layout primitives"""
 
+from bagstrand.primitives.matched import mirror, pair
 from bagstrand.primitives.mos import mos
 from bagstrand.primitives.parameters import ParameterError
 from bagstrand.primitives.ring import guard_ring
 
-__all__ = ["ParameterError", "guard_ring", "mos"]
+__all__ = ["ParameterError", "guard_ring", "mirror", "mos", "pair"]

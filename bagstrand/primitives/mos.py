@@ -37,7 +37,7 @@ def _check(kind, w, l, nf, dummies, tech):
         check_length(name, value, least, tech, limit=f" for {kind}")
 
 
-class _Rules:
+class Rules:
     """Rule values of the MOS cell, in nm"""
 
     def __init__(self, tech):
@@ -87,7 +87,7 @@ class _Rules:
         self.via_drop = self.via // 2 + self.m1_via_endcap
 
 
-def _contact_row(start, stop, size, space, grid):
+def contact_row(start, stop, size, space, grid):
     """Contact origins spread evenly between start and stop"""
     count = max(1, (stop - start + space) // (size + space))
     slack = stop - start - count * size - (count - 1) * space
@@ -114,7 +114,7 @@ def mos(kind, w, l, nf=1, dummies=0, ring="none", *, ring_width=None, tech=None)
 
 def _device(kind, w, l, nf, dummies, tech):
     """The transistor and its dummies, without a ring"""
-    rules = _Rules(tech)
+    rules = Rules(tech)
     grid_x, grid_y = nm(tech.grid_x), nm(tech.grid_y)
     width, gate = nm(w), nm(l)
     gates = nf + 2 * dummies
@@ -180,7 +180,7 @@ def _device(kind, w, l, nf, dummies, tech):
 
     # Draw the device diffusion and its contact columns
     draw.box("activ", activ_left, activ_bottom, activ_right, activ_top)
-    rows = _contact_row(activ_bottom + rules.activ_cont, activ_top - rules.activ_cont,
+    rows = contact_row(activ_bottom + rules.activ_cont, activ_top - rules.activ_cont,
                         rules.cont, rules.cont_space, rules.grid)
     column_top = rows[-1] + rules.cont + rules.m1_endcap
     strap_y = {"S": source_y, "D": drain_y}
@@ -212,14 +212,14 @@ def _device(kind, w, l, nf, dummies, tech):
 
     first_gate, last_gate = gate_left[dummies], gate_left[dummies + nf - 1] + gate
     draw.box("gatpoly", first_gate, bus_bottom, last_gate, bus_top)
-    for x in _contact_row(first_gate + rules.poly_cont, last_gate - rules.poly_cont,
+    for x in contact_row(first_gate + rules.poly_cont, last_gate - rules.poly_cont,
                           rules.cont, rules.cont_space, rules.grid):
         draw.box("cont", x, gate_y - rules.cont // 2, x + rules.cont, gate_y + rules.cont // 2)
 
     # Draw the body tap under the rail
     tap_left, tap_right = tap_margin, cell_width - tap_margin
     draw.box("activ", tap_left, rail_y - rules.rail // 2, tap_right, rail_top)
-    for x in _contact_row(tap_left + rules.activ_cont, tap_right - rules.activ_cont,
+    for x in contact_row(tap_left + rules.activ_cont, tap_right - rules.activ_cont,
                           rules.cont, rules.cont_space, rules.grid):
         draw.box("cont", x, rail_y - rules.cont // 2, x + rules.cont, rail_y + rules.cont // 2)
     if kind == "nmos":

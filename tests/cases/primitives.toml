@@ -1,5 +1,5 @@
 # Primitive parameter grid
-# Each point builds its cell, its subcircuit and an abutment cell of six copies.
+# Each point builds its cell, its subcircuit and an abutment cell of nine copies.
 
 # Kit minimum, one finger
 [[mos]]
@@ -221,3 +221,137 @@ around = [0.00, 0.00, 0.48, 0.42]
 kind = "nwell"
 around = [0.00, 0.00, 24.00, 12.60]
 width = 1.00
+
+# Matched pairs at the kit minimum, one unit pair in each row
+[[pair]]
+kind = "nmos"
+w = 0.30
+l = 0.45
+nf = 1
+units = 2
+pattern = "interdigitated"
+
+[[pair]]
+kind = "nmos"
+w = 0.30
+l = 0.45
+nf = 1
+units = 2
+pattern = "common_centroid"
+ring = "substrate"
+
+[[pair]]
+kind = "pmos"
+w = 0.30
+l = 0.40
+nf = 1
+units = 2
+pattern = "interdigitated"
+ring = "nwell"
+
+[[pair]]
+kind = "pmos"
+w = 0.30
+l = 0.40
+nf = 1
+units = 2
+pattern = "common_centroid"
+
+# Input-stage pairs of 8 units of 10/0.6 um
+[[pair]]
+kind = "nmos"
+w = 10.00
+l = 0.60
+nf = 1
+units = 8
+pattern = "interdigitated"
+
+[[pair]]
+kind = "nmos"
+w = 10.00
+l = 0.60
+nf = 1
+units = 8
+pattern = "common_centroid"
+ring = "substrate"
+
+[[pair]]
+kind = "pmos"
+w = 10.00
+l = 0.60
+nf = 1
+units = 8
+pattern = "interdigitated"
+ring = "nwell"
+
+[[pair]]
+kind = "pmos"
+w = 10.00
+l = 0.60
+nf = 1
+units = 8
+pattern = "common_centroid"
+
+# Bias mirrors, one or two fingers of 2/2 um per unit
+[[mirror]]
+kind = "nmos"
+w = 2.00
+l = 2.00
+ratio = [1, 1]
+pattern = "interdigitated"
+
+[[mirror]]
+kind = "nmos"
+w = 2.00
+l = 2.00
+ratio = [1, 4]
+pattern = "interdigitated"
+nf = 2
+
+[[mirror]]
+kind = "nmos"
+w = 2.00
+l = 2.00
+ratio = [1, 2, 4]
+pattern = "interdigitated"
+ring = "substrate"
+
+[[mirror]]
+kind = "pmos"
+w = 2.00
+l = 2.00
+ratio = [1, 1]
+pattern = "interdigitated"
+ring = "nwell"
+
+[[mirror]]
+kind = "pmos"
+w = 2.00
+l = 2.00
+ratio = [1, 4]
+pattern = "interdigitated"
+nf = 2
+
+[[mirror]]
+kind = "pmos"
+w = 2.00
+l = 2.00
+ratio = [1, 2, 4]
+pattern = "interdigitated"
+nf = 2
+
+# Mirrors split over two rows
+[[mirror]]
+kind = "nmos"
+w = 2.00
+l = 2.00
+ratio = [2, 8]
+pattern = "common_centroid"
+
+[[mirror]]
+kind = "pmos"
+w = 2.00
+l = 2.00
+ratio = [2, 4, 8]
+pattern = "common_centroid"
+ring = "substrate"
