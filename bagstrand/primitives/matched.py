@@ -372,12 +372,17 @@ def pair_name(kind, w, l, nf, units, pattern, dummies):
             f"{PATTERN_SHORT[pattern]}_d{dummies}")
 
 
-def pair(kind, w, l, nf=1, units=2, pattern="interdigitated", ring="none", *, ring_width=None,
+def pair(kind, w, l, nf=2, units=2, pattern="interdigitated", ring="none", *, ring_width=None,
          dummies=1, tech=None):
     """Matched pair A and B of units unit transistors each, with a common source"""
     tech = tech or techmodule.load()
     _whole("units", units, 1, MAX_UNITS)
     check(kind, w, l, nf, (units, units), pattern, ring, ring_width, dummies, tech)
+
+    # Give A and B the same drain columns, which an odd finger count cannot
+    if nf % 2:
+        raise ParameterError(f"nf = {nf} is odd: a pair needs an even nf, so that A and B get the same "
+                             f"drain columns and contacts")
     names = Layout(drains=("DA", "DB"), gates=("GA", "GB"), straps=("S", "DA", "DB"), tracks=("GA", "GB"),
                    groups=(("DA", "DB"), ("GA", "GB"), ("S",), ("B",)),
                    ports=("DA", "DB", "GA", "GB", "S", "B"))

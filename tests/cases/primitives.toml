@@ -222,12 +222,12 @@ kind = "nwell"
 around = [0.00, 0.00, 24.00, 12.60]
 width = 1.00
 
-# Matched pairs at the kit minimum, one unit pair in each row
+# Matched pairs at the kit minimum, two fingers per unit
 [[pair]]
 kind = "nmos"
 w = 0.30
 l = 0.45
-nf = 1
+nf = 2
 units = 2
 pattern = "interdigitated"
 
@@ -235,7 +235,7 @@ pattern = "interdigitated"
 kind = "nmos"
 w = 0.30
 l = 0.45
-nf = 1
+nf = 2
 units = 2
 pattern = "common_centroid"
 ring = "substrate"
@@ -244,7 +244,7 @@ ring = "substrate"
 kind = "pmos"
 w = 0.30
 l = 0.40
-nf = 1
+nf = 2
 units = 2
 pattern = "interdigitated"
 ring = "nwell"
@@ -253,42 +253,42 @@ ring = "nwell"
 kind = "pmos"
 w = 0.30
 l = 0.40
-nf = 1
+nf = 2
 units = 2
 pattern = "common_centroid"
 
-# Input-stage pairs of 8 units of 10/0.6 um
+# Input-stage pairs of 8 units of 10/0.6 um, each two fingers of 5 um
 [[pair]]
 kind = "nmos"
-w = 10.00
+w = 5.00
 l = 0.60
-nf = 1
+nf = 2
 units = 8
 pattern = "interdigitated"
 
 [[pair]]
 kind = "nmos"
-w = 10.00
+w = 5.00
 l = 0.60
-nf = 1
+nf = 2
 units = 8
 pattern = "common_centroid"
 ring = "substrate"
 
 [[pair]]
 kind = "pmos"
-w = 10.00
+w = 5.00
 l = 0.60
-nf = 1
+nf = 2
 units = 8
 pattern = "interdigitated"
 ring = "nwell"
 
 [[pair]]
 kind = "pmos"
-w = 10.00
+w = 5.00
 l = 0.60
-nf = 1
+nf = 2
 units = 8
 pattern = "common_centroid"
 
