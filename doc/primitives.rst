@@ -1,5 +1,5 @@
-MOS primitive and guard rings
-=============================
+Primitives
+==========
 
 The MOS primitive draws a thick-oxide transistor of several fingers, with
 dummy gates at each end, as a cell that abuts its neighbours on the routing
@@ -165,8 +165,9 @@ copies mirrored alike along the shared edge and once with one of them mirrored
 against the other, and each of the four orientations is used.
 ``bagstrand.abutment.SLOTS`` lists the copies with their column, row
 and mirroring. The result is a ``Cell`` named after the primitive with
-``_abut`` appended. The copies are numbered 0 to 8 row by row from the bottom left, and the pins of copy k are relabelled ``D_k``, ``G_k`` and
-``S_k``, while the rails keep their names in all nine copies. The rails are B
+``_abut`` appended. The copies are numbered 0 to 8 row by row from the
+bottom left, and the pins of copy k are relabelled with ``_k`` appended
+(``D_k``, ``G_k``, ``S_k``), while the rails keep their names in all nine copies. The rails are B
 and, in a cell with a guard ring, the ring's port, and a bare ring's only rail
 is its port. The rails of the copies do not touch, because each copy keeps
 its half spacing, and the level above is expected to join them. The sign-off
@@ -177,12 +178,16 @@ Parameter grid
 --------------
 
 The points that are built and checked are listed in
-``tests/cases/primitives.toml``, one ``[[mos]]`` or ``[[guard_ring]]`` table
-each, whose keys are the parameters of the call. Besides the transistors
+``tests/cases/primitives.toml``, one ``[[mos]]``, ``[[pair]]``, ``[[mirror]]``
+or ``[[guard_ring]]`` table each, whose keys are the parameters of the call. Besides the transistors
 without a ring, the grid holds eight transistors in guard rings, nmos and pmos
 each in both rings at the minimum size and at a large size, two of them with a
 1 um ring. It also holds four bare rings, each kind around 0.48 x 0.42 um and
-around 24 x 12.6 um, the large ones 1 um wide. ``make`` draws every point and
+around 24 x 12.6 um, the large ones 1 um wide. The pairs are nmos and pmos in
+both patterns at the kit minimum (two units of two 0.30 um fingers) and at an
+input-stage size (eight units of two 5 um by 0.6 um fingers), half of them in a
+ring. The mirrors have 2 um by 2 um units in the ratios (1, 1), (1, 4) and
+(1, 2, 4) for both kinds, and (2, 8) and (2, 4, 8) over two rows. ``make`` draws every point and
 its abutment cell and writes them to ``build/gds/NAME.gds`` and
 ``build/spice/NAME.spice``. ``signoff`` runs the kit's DRC deck, LVS and
 extraction on each cell that ``signoff/primitives.toml`` lists, so a new point
@@ -226,6 +231,207 @@ that of the wiring and of the source and drain junctions, and a DC figure
 cannot see capacitance. The bench therefore shows that the drawn cell holds
 the right devices with the right connections. It does not show that the
 parasitics of the cell are small.
+
+Matched pair
+------------
+
+The pair draws two matched transistors A and B with a common source, each
+made of ``units`` unit transistors of ``nf`` fingers, placed so that their
+centroids coincide. It is the primitive for input pairs and for matched
+current sinks.
+
+.. code-block:: python
+
+   from bagstrand.primitives import pair
+
+   cell = pair("nmos", 5.0, 0.6, nf=2, units=8, pattern="common_centroid")
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 50 38
+
+   * - Parameter
+     - Meaning
+     - Range
+   * - ``kind``, ``w``, ``l``
+     - as for ``mos``, with ``w`` the width of one finger
+     - as for ``mos``, except that the widest finger is 18.37 um, because
+       the pair has one more drain strap between the tap and the fingers
+   * - ``nf``
+     - fingers per unit, default 2
+     - an even number from 2 to 32
+   * - ``units``
+     - unit transistors of each device, default 2
+     - a whole number from 1 to 32, and even for ``common_centroid``
+   * - ``pattern``
+     - ``"interdigitated"`` for one row or ``"common_centroid"`` for two,
+       default ``"interdigitated"``
+     - one of the two
+   * - ``ring``, ``ring_width``
+     - guard ring, as for ``mos``
+     - as for ``mos``
+   * - ``dummies``
+     - dummy gates at each end of every row, default 1
+     - a whole number from 1 to 4
+
+The name gives the kind, the sizes, the unit count, the pattern as ``id`` or
+``cc`` and the dummies (``pair_nmos_w5p00_l0p60_nf2_u8_cc_d1`` for the call
+above), followed by the ring as for ``mos``.
+
+Placement
+~~~~~~~~~
+
+``bagstrand.primitives.placement.place(counts, pattern)`` returns the rows of
+unit indices, bottom row first, and the drawing uses exactly that order. With
+``interdigitated`` every unit is in one row. The row is mirror-symmetric
+whenever at most one device has an odd unit count, which puts every centroid
+at the middle of the row (A B B A for two units each, A B B A A B B A for
+four). With two or more odd counts no row can be centred. The units are then
+spread evenly, A first, and ``centroids`` reports how far apart the devices'
+centres lie (one unit pitch for A B or A B A B A B). With
+``common_centroid`` each device puts half of its units in each row. Both rows
+are mirror-symmetric, and the upper row starts on the next device
+(A B B A over B A A B), so that every centroid lies at the middle of the
+array. An odd count cannot be halved and is refused.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Call
+     - Rows, bottom first
+     - Centroids
+   * - ``units=2``, interdigitated
+     - A B B A
+     - coincide
+   * - ``units=4``, common_centroid
+     - A B B A, B A A B
+     - coincide
+   * - ``units=1``, interdigitated
+     - A B
+     - one unit pitch apart
+   * - ``units=1``, common_centroid
+     - refused
+     -
+
+Layout
+~~~~~~
+
+Each row is built like the MOS cell. From the bottom up it holds the body tap
+with the B rail, the Metal2 straps S, DA and DB, the fingers, and the Metal2
+gate tracks GA and GB. Neighbouring units share their source columns, and an
+even ``nf`` makes every unit start and end on a source, so the row is one
+diffusion with dummies at both ends. Each gate has its own poly contact and a
+Metal1 stub up to its gate track.
+
+The two devices see the same routing. Every drain column runs down past both
+drain straps and every gate stub runs up past both gate tracks, so each
+column and stub of A crosses one strap of B and the other way round, and both
+devices have the same number of drain columns, contacts and vias. An odd
+``nf`` would give the device at the row's ends more drain columns than the
+other, and is refused.
+
+In a ``common_centroid`` pair the upper row is the lower one mirrored, with its
+gate tracks facing those of the lower row. Metal3 wires join the pieces of
+each net in the two rows, two wires for each net placed symmetrically about
+the middle. The wires of DA and DB, and of GA and GB, sit in mirrored slots,
+and all wires run over the whole height, so every wire crosses the same
+straps. The pmos pair has one n-well over both rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 15 75
+
+   * - Pin
+     - Layer
+     - Description
+   * - DA, DB
+     - Metal2
+     - drain straps of A and B in the lower row
+   * - GA, GB
+     - Metal2
+     - gate tracks of A and B in the lower row
+   * - S
+     - Metal2
+     - common source strap
+   * - B
+     - Metal1
+     - body rail, which also ties every dummy gate
+
+Every pin is in the grid column nearest the middle. The subcircuit has the
+ports DA, DB, GA, GB, S and B in that order. It holds one kit device for each
+of A and B with ``ng`` equal to all its fingers, and one single-finger device
+for each dummy, between the nets beside it and with its gate on B.
+
+Current mirror
+--------------
+
+The mirror draws a diode-connected input leg and one or more output legs that
+share gate and source, with ``ratio`` giving the unit count of each leg, the
+input first.
+
+.. code-block:: python
+
+   from bagstrand.primitives import mirror
+
+   cell = mirror("nmos", 2.0, 2.0, ratio=(1, 4), nf=2)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 50 38
+
+   * - Parameter
+     - Meaning
+     - Range
+   * - ``kind``, ``w``, ``l``
+     - as for ``pair``
+     - as for ``pair``
+   * - ``ratio``
+     - unit count of each leg, input first, default ``(1, 1)``
+     - two to eight whole numbers from 1 to 32, all even for
+       ``common_centroid``
+   * - ``pattern``
+     - as for ``pair``
+     - as for ``pair``
+   * - ``nf``
+     - fingers per unit, default 1
+     - a whole number from 1 to 32
+   * - ``ring``, ``ring_width``, ``dummies``
+     - as for ``pair``
+     - as for ``pair``
+
+The legs are placed by the same function as the pair (B B A B B for
+``(1, 4)``, C B C A C B C for ``(1, 2, 4)``). The mirror takes an odd ``nf``.
+A run of one leg with an odd finger count inside a row then ends on its drain,
+and a dummy gate on B parts that drain from the next source. The subcircuit
+holds that dummy as a device between the two nets.
+
+The input leg's drain strap IN and the gate track are joined by two Metal3
+wires, which make the diode connection. In a ``common_centroid`` mirror every
+net is joined across the rows as in the pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 15 75
+
+   * - Pin
+     - Layer
+     - Description
+   * - IN
+     - Metal2
+     - drain strap of the input leg, joined to the gates
+   * - OUT1 to OUTn
+     - Metal2
+     - drain straps of the output legs, in the order of ``ratio``
+   * - S
+     - Metal2
+     - common source strap
+   * - B
+     - Metal1
+     - body rail
+
+The name gives the ratio joined by ``x`` (``mirror_nmos_w2p00_l2p00_nf2_r1x4_id_d1``
+for the call above).
 
 Guard rings
 -----------
