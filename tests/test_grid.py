@@ -69,10 +69,26 @@ def test_grid_covers_both_rings():
     assert sorted(bare) == ["nwell", "nwell", "substrate", "substrate"]
 
 
+def test_grid_covers_pairs_and_mirrors():
+    points = build.load_grid(GRID)
+    pairs = [parameters for primitive, parameters in points if primitive == "pair"]
+    mirrors = [parameters for primitive, parameters in points if primitive == "mirror"]
+    kit = tech.load()
+    for kind in ("nmos", "pmos"):
+        for pattern in ("interdigitated", "common_centroid"):
+            mine = [point for point in pairs if (point["kind"], point["pattern"]) == (kind, pattern)]
+            assert any(point["w"] == pytest.approx(minimum_width(kit)) for point in mine), (kind, pattern)
+            assert any(point["w"] * point["nf"] * point["units"] == pytest.approx(80) for point in mine)
+        assert {point.get("ring", "none") != "none" for point in pairs if point["kind"] == kind} == {True, False}
+        ratios = {tuple(point["ratio"]) for point in mirrors if point["kind"] == kind}
+        assert ratios >= {(1, 1), (1, 4), (1, 2, 4)}, kind
+    assert {point["pattern"] for point in mirrors} == {"interdigitated", "common_centroid"}
+
+
 def test_signoff_lists_every_cell():
     config = tomllib.loads(CONFIG.read_text())
     assert config["library"]["cells"] == build.cell_names(GRID)
-    joined = {entry["name"]: entry.get("joined") for entry in config.get("cell", [])}
+    joined = {entry["name"]: entry["joined"] for entry in config.get("cell", []) if "joined" in entry}
     for primitive, parameters in build.load_grid(GRID):
         cell, abut = build.build_point(primitive, parameters)
         assert joined.pop(abut.name) == list(abut.rails), abut.name
