@@ -16,6 +16,9 @@ TRACKS_FILE = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 LAYER_NAMES = {
     "activ": "Activ.drawing",
     "gatpoly": "GatPoly.drawing",
+    "polyres": "PolyRes.drawing",
+    "salblock": "SalBlock.drawing",
+    "extblock": "EXTBlock.drawing",
     "cont": "Cont.drawing",
     "nsd": "nSD.drawing",
     "psd": "pSD.drawing",
