@@ -32,3 +32,12 @@ def mos_subckt(name, kind, w, l, nf, dummies):
             lines.append(mos_line(f"D{side}{index}", drain, "B", "B", "B", kind, w, l, 1))
 
     return subckt(name, ["D", "G", "S", "B"], lines)
+
+
+def resistor_subckt(name, w, l, segments):
+    """rppd strips in series from PLUS to MINUS, and an end dummy on B at each side"""
+    size = f"w={length(w)} l={length(l)}"
+    nodes = ["PLUS"] + [f"J{index}" for index in range(1, segments)] + ["MINUS"]
+    lines = [f"XR{index} {nodes[index - 1]} {nodes[index]} B rppd {size}" for index in range(1, segments + 1)]
+    lines += [f"XD{side} B B B rppd {size}" for side in ("L", "R")]
+    return subckt(name, ["PLUS", "MINUS", "B"], lines)
