@@ -6,10 +6,10 @@ import tomllib
 from pathlib import Path
 
 from bagstrand.abutment import abutment
-from bagstrand.primitives import ParameterError, guard_ring, mos
+from bagstrand.primitives import ParameterError, guard_ring, mos, resistor
 from bagstrand.tech import TechError
 
-BUILDERS = {"mos": mos, "guard_ring": guard_ring}
+BUILDERS = {"mos": mos, "guard_ring": guard_ring, "resistor": resistor}
 
 
 class GridError(ValueError):

@@ -2,6 +2,7 @@
 
 from bagstrand.primitives.mos import mos
 from bagstrand.primitives.parameters import ParameterError
+from bagstrand.primitives.resistor import resistor
 from bagstrand.primitives.ring import guard_ring
 
-__all__ = ["ParameterError", "guard_ring", "mos"]
+__all__ = ["ParameterError", "guard_ring", "mos", "resistor"]
