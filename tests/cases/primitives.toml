@@ -221,3 +221,36 @@ around = [0.00, 0.00, 0.48, 0.42]
 kind = "nwell"
 around = [0.00, 0.00, 24.00, 12.60]
 width = 1.00
+
+# rppd strips 0.5 um wide, 2.7 to 31 kohm, one of them in a substrate ring
+[[resistor]]
+w = 0.50
+l = 5.00
+segments = 1
+
+[[resistor]]
+w = 0.50
+l = 10.00
+segments = 2
+ring = "substrate"
+
+[[resistor]]
+w = 0.50
+l = 10.00
+segments = 6
+
+# rppd strips 1 um wide, 2.6 to 31 kohm, the last one characterised
+[[resistor]]
+w = 1.00
+l = 10.00
+segments = 1
+
+[[resistor]]
+w = 1.00
+l = 20.00
+segments = 2
+
+[[resistor]]
+w = 1.00
+l = 20.00
+segments = 6
