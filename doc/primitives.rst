@@ -1,5 +1,5 @@
-MOS primitive and guard rings
-=============================
+MOS primitive, guard rings and resistor
+=======================================
 
 The MOS primitive draws a thick-oxide transistor of several fingers, with
 dummy gates at each end, as a cell that abuts its neighbours on the routing
@@ -567,3 +567,303 @@ The n-well ring is large. Under thick oxide its NWell must enclose the
 diffusion by NW.e1 (0.62 um) on both sides, and it must stay NW.b1 (1.8 um)
 from any well of another net, such as the well of a pmos inside it or of a
 neighbouring cell.
+
+Resistor
+--------
+
+The resistor primitive draws a resistor of the kit's rppd, p+ poly under a
+salicide block. It is made of straight strips of equal size, placed side by
+side and joined in series by Metal1 at alternate ends, so that the current
+runs from PLUS to MINUS through every strip. A dummy strip at each end of the
+row is drawn like the others and tied wholly to the substrate. You call it
+from ``bagstrand.primitives``:
+
+.. code-block:: python
+
+   from bagstrand.primitives import resistor
+
+   cell = resistor(1.0, 20.0, 6)
+   cell.write_gds("resistor.gds")
+   cell.write_spice("resistor.spice")
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 50 38
+
+   * - Parameter
+     - Meaning
+     - Range
+   * - ``w``
+     - width of each strip in um
+     - at least Rppd.a (0.5 um in the kit)
+   * - ``l``
+     - length of each strip's body in um, which is the length of the
+       salicide block between the two heads
+     - at least Rppd.e (0.5 um in the kit)
+   * - ``segments``
+     - number of strips in series, dummies not counted
+     - a whole number from 1 to 40
+   * - ``ring``
+     - guard ring around the resistor, default ``"none"``
+     - ``"none"`` or ``"substrate"``
+   * - ``ring_width``
+     - width of the ring in um, default the minimum
+     - as ``width`` of ``guard_ring``, and only with a ring
+
+``w`` and ``l`` must also lie on the kit's 5 nm grid. The bound of 40 strips
+is the project's own. Forty strips make a row about 29 um wide at 0.5 um and
+50 um wide at 1 um, and for more resistance you lengthen the strips instead,
+which also saves the two heads that each strip adds. As for ``mos``, you can
+pass a technology as the keyword ``tech``.
+
+An n-well ring is refused. The rppd lies on field oxide over the p substrate,
+and its third terminal is that substrate, which only a substrate ring ties. An
+n-well ring would tie a well of its own and no node of the resistor.
+
+The call returns a ``Cell``, whose name gives the width, the length and the
+number of strips (``resistor_w1p00_l20p00_s6`` for the call above). With a
+ring, the ring's kind and width are appended as for ``mos``
+(``resistor_w1p00_l20p00_s6_rsub0p30``).
+
+Layout
+~~~~~~
+
+The strips run from bottom to top, Gat.b (0.18 um) apart, which also keeps
+the Metal1 over neighbouring heads M1.e apart. Each strip has a body between
+two heads. The body is drawn on PolyRes and is covered by one salicide block
+across all strips, which extends Sal.c beyond the outer strips. Each head is
+GatPoly as wide as the strip and holds one row of contacts, whose edge lies
+exactly Rppd.c from the salicide block as the deck requires. A head is
+therefore Cnt.d plus Cnt.a plus Rppd.c long (0.43 um). At a width of 0.5 um
+only one contact fits across a head, and two or more fit from 0.64 um up. One box of pSD and one of EXTBlock, the same size, enclose all the poly by
+the largest of Rppd.b, Rppd.d and Sal.c (0.2 um) and so also hold the
+salicide block. Thick gate oxide covers the whole cell, as in every cell of
+the 3.3 V library.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 35 50
+
+   * - Layer
+     - Drawn as
+     - Needed by
+   * - GatPoly
+     - the heads
+     - the terminals that Magic and the kit's LVS deck find next to the body
+   * - PolyRes
+     - the bodies
+     - the kit's LVS deck, which finds rppd only under PolyRes, and the DRC
+       deck, which counts it as poly
+   * - SalBlock
+     - one block over all bodies
+     - the unsalicided body, whose length is ``l``
+   * - pSD
+     - one box around all poly
+     - p+ doping of the poly (Rppd.b)
+   * - EXTBlock
+     - the same box
+     - Rppd.d, and Magic's rppd layer, which is poly under EXTBlock,
+       SalBlock and pSD without nSD
+
+Below the strips lies a substrate tie, p+ Activ under pSD with a row of
+contacts and the B rail over it, as in the nmos cell. The tie's pSD keeps
+pSD.b and EXTB.c from the resistor's box. Metal1 bars join neighbouring
+strips, the first and second at the top, the second and third at the bottom,
+and so on. The bars over both heads of each dummy reach out to a Metal1 riser
+at each side of the cell, which runs down to the B rail. Half of every spacing
+rule is kept inside the boundary, whose edges lie on the routing grid, so
+copies abut in x and y, mirrored or not.
+
+PLUS and MINUS are led out on Metal2. A Via1 sits on the Metal1 of the free
+head of each end strip, in the middle of the strip, and a Metal2 stub runs
+from it to the nearest grid row outside the head. PLUS takes the grid column
+at or left of its via and MINUS the one at or right of its via, so the two
+stubs never face each other. A stub is lengthened towards the body where it
+would otherwise fall short of the least Metal2 area, M2.d.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 15 15 60
+
+   * - Pin
+     - Layer
+     - Net
+     - Description
+   * - PLUS
+     - Metal2
+     - first terminal
+     - stub from the bottom head of the first strip
+   * - MINUS
+     - Metal2
+     - second terminal
+     - stub from the free head of the last strip, at the top for an odd
+       number of strips and at the bottom for an even one
+   * - B
+     - Metal1
+     - substrate
+     - rail over the substrate tie, which also ties both heads of each dummy,
+       and with a ring also the ring's bottom side
+
+With ``ring="substrate"`` the resistor is drawn as above inside a ring of
+``ring_width``, placed as for ``mos``. The ring ties the same substrate as the
+strip tie, so its pin is labelled B and the ports stay PLUS, MINUS and B.
+
+Subcircuit
+~~~~~~~~~~
+
+The subcircuit has the ports PLUS, MINUS and B in that order. It holds one
+kit rppd for each strip, with the strip's ``w`` and ``l``, chained through the
+nets J1, J2 and so on, each with its third terminal on B. Each dummy is one
+more rppd of the same size with all three terminals on B. For
+``resistor(0.5, 10.0, 3)`` the subcircuit reads:
+
+.. code-block:: text
+
+   .subckt resistor_w0p50_l10p00_s3 PLUS MINUS B
+   XR1 PLUS J1 B rppd w=0.5u l=10u
+   XR2 J1 J2 B rppd w=0.5u l=10u
+   XR3 J2 MINUS B rppd w=0.5u l=10u
+   XDL B B B rppd w=0.5u l=10u
+   XDR B B B rppd w=0.5u l=10u
+   .ends resistor_w0p50_l10p00_s3
+
+Magic extracts one rppd for each strip, dummies included, with the body's
+width and length. Before it compares sizes, ``signoff`` drops the two dummies,
+whose three terminals all lie on B, and merges the strips in series into one
+rppd of the total length on each side. It then holds ``w`` and the total
+length within 1%. LVS therefore cannot tell a wrong number of strips of the
+same total length, nor one strip that is off by less than 1% of the total.
+The tests count the drawn strips for that reason.
+
+Errors
+~~~~~~
+
+A parameter out of its range raises ``ParameterError`` with the name of the
+parameter and its limit. This covers a number of strips that is not a whole
+number from 1 to 40, an n-well or unknown ``ring``, and a ``ring_width`` given
+without a ring. A missing kit or rule raises ``TechError`` as for ``mos``.
+
+Characterisation
+~~~~~~~~~~~~~~~~
+
+The bench ``benches/res_char.sp`` forces 1 uA through the extracted cell
+``resistor_w1p00_l20p00_s6`` and through six kit rppd strips of 1 x 20 um in
+series, and compares both with the kit's formula. Each strip adds its sheet
+resistance times its squares and the resistance of its two heads,
+
+.. code-block:: text
+
+   R = segments * (Rsh * l / (w + dw) * (1 + tc1 dT + tc2 dT^2)
+                   + 2 * rzspec / w * (1 + tc1rc dT))
+
+where dT is the temperature above 27 C and the constants come from the kit's
+rppd subcircuit and its r3_cmc card:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Constant
+     - Value
+     - Source
+   * - Rsh
+     - 260 ohm/square (typ), 234 (bcs), 286 (wcs)
+     - ``rsh_rppd`` of ``cornerRES.lib``, taken from the corner's library
+   * - dw
+     - 0.012 um
+     - 6 nm added to ``w`` by the subcircuit and 6 nm more by ``xw`` of the
+       card
+   * - rzspec
+     - 35 ohm um for each head
+     - ``rzspec`` of the subcircuit
+   * - tc1, tc2
+     - 170e-6 /K, 0.4e-6 /K2
+     - the card
+   * - tc1rc
+     - -950e-6 /K
+     - the card, for the heads
+
+The bench evaluates the formula at the corner's sheet resistance and
+temperature. The tests check it at typ against a hand calculation from the
+same model files, 31,250 ohm. ``signoff`` holds the extracted cell within 2%
+of the formula at every corner.
+
+The figures below come from the ``signoff`` run of 2026-12-22 on the worktree
+build. The row was met at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Extracted cell
+     - Kit strips alone
+     - Formula
+     - Difference
+   * - typ (27 C)
+     - 31.250 kohm
+     - 31.250 kohm
+     - 31.250 kohm
+     - 4.9e-6 %
+   * - slow_hot (wcs, 85 C)
+     - 34.690 kohm
+     - 34.690 kohm
+     - 34.690 kohm
+     - 5.4e-6 %
+   * - fast_cold (bcs, -20 C)
+     - 27.989 kohm
+     - 27.989 kohm
+     - 27.989 kohm
+     - 4.4e-6 %
+
+As for the MOS cells, the extraction adds only capacitance, and Magic
+reports the same width and length as the subcircuit, so the bench shows that
+the cell holds the right strips in the right order. It does not include the
+resistance of the Metal1 bars, the vias or the contacts, which the kit's
+model leaves out. The kit's own rppd cell draws a contact bar across each
+head, while this cell draws separate contacts, as ``signoff`` advises, and a
+0.5 um strip gets only one. The model's head resistance may therefore read
+low for the narrowest strips.
+
+Results
+~~~~~~~
+
+The six resistor points of the grid were built and checked in the same run.
+DRC and LVS passed on all twelve cells, each point and its abutment cell. The
+pin-grid check passed on all of them, and the ring continuity check passed on
+the ringed point and its abutment cell. The check's grid mode looks at
+``mos`` and ``guard_ring`` points only, so the tests run it on the ringed
+resistor themselves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Cell
+     - Strips
+     - Formula at typ
+     - Area in um2
+   * - ``resistor_w0p50_l5p00_s1``
+     - 1 of 0.5 x 5 um
+     - 2.68 kohm
+     - 21.773
+   * - ``resistor_w0p50_l10p00_s2_rsub0p30``
+     - 2 of 0.5 x 10 um, substrate ring
+     - 10.44 kohm
+     - 77.616
+   * - ``resistor_w0p50_l10p00_s6``
+     - 6 of 0.5 x 10 um
+     - 31.31 kohm
+     - 78.624
+   * - ``resistor_w1p00_l10p00_s1``
+     - 1 of 1 x 10 um
+     - 2.64 kohm
+     - 54.432
+   * - ``resistor_w1p00_l20p00_s2``
+     - 2 of 1 x 20 um
+     - 10.42 kohm
+     - 130.64
+   * - ``resistor_w1p00_l20p00_s6``
+     - 6 of 1 x 20 um
+     - 31.25 kohm
+     - 228.61
