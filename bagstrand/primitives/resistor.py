@@ -71,7 +71,7 @@ class _Rules:
         self.enclosure = max(r("Rppd_b"), r("Rppd_d"), self.block_over)
         self.implant_space = max(r("pSD_b"), r("EXTB_c"))
 
-        # The settings hold no Metal2 endcap on Via1; the deck fixes it at the Metal1 endcap value
+        # The settings hold no Metal2 endcap on Via1, and the deck fixes it at the Metal1 endcap value
         self.via_landing = self.via // 2 + r("V1_c1")
 
         # Keep half of each spacing inside the boundary
@@ -205,29 +205,29 @@ def resistor(w, l, segments, ring="none", *, ring_width=None, tech=None):
 def _device(w, l, segments, tech):
     """The strips, the dummies and the substrate tie, without a ring"""
     rules = _Rules(tech)
-    layout = plan(w, l, segments, tech)
+    geometry = plan(w, l, segments, tech)
     name = cell_name(w, l, segments)
     draw = Drawing(name, tech)
-    width, height = layout.width, layout.height
-    strip_width = layout.strip_width
-    first, last = layout.strip_left[0], layout.strip_left[-1] + strip_width
+    width, height = geometry.width, geometry.height
+    strip_width = geometry.strip_width
+    first, last = geometry.strip_left[0], geometry.strip_left[-1] + strip_width
 
     # Draw the boundary, the thick oxide and the resistor marks
     draw.box("boundary", 0, 0, width, height)
     draw.box("thickgateox", 0, 0, width, height)
     grow = rules.enclosure
     for layer in ("psd", "extblock"):
-        draw.box(layer, first - grow, layout.poly_bottom - grow, last + grow, layout.poly_top + grow)
-    draw.box("salblock", first - rules.block_over, layout.body_bottom, last + rules.block_over, layout.body_top)
+        draw.box(layer, first - grow, geometry.poly_bottom - grow, last + grow, geometry.poly_top + grow)
+    draw.box("salblock", first - rules.block_over, geometry.body_bottom, last + rules.block_over, geometry.body_top)
 
     # Draw each strip, its body on PolyRes and its heads on GatPoly
     half_cont = rules.cont // 2
-    for left in layout.strip_left:
+    for left in geometry.strip_left:
         right = left + strip_width
-        draw.box("polyres", left, layout.body_bottom, right, layout.body_top)
-        draw.box("gatpoly", left, layout.poly_bottom, right, layout.body_bottom)
-        draw.box("gatpoly", left, layout.body_top, right, layout.poly_top)
-        for y in layout.contact_y.values():
+        draw.box("polyres", left, geometry.body_bottom, right, geometry.body_top)
+        draw.box("gatpoly", left, geometry.poly_bottom, right, geometry.body_bottom)
+        draw.box("gatpoly", left, geometry.body_top, right, geometry.poly_top)
+        for y in geometry.contact_y.values():
             for x in _contact_row(left + rules.poly_cont, right - rules.poly_cont, rules.cont, rules.cont_space,
                                   rules.grid):
                 draw.box("cont", x, y - half_cont, x + rules.cont, y + half_cont)
@@ -236,26 +236,26 @@ def _device(w, l, segments, tech):
     bar_half = half_cont + rules.m1_endcap
     riser_left = (rules.half_m1, rules.half_m1 + rules.m1_width)
     riser_right = (width - rules.half_m1 - rules.m1_width, width - rules.half_m1)
-    dummies = (0, len(layout.strip_left) - 1)
-    for end, y in layout.contact_y.items():
-        joined = {strip for pair in layout.joins[end] for strip in pair}
-        spans = [(pair[0], pair[1]) for pair in layout.joins[end]]
-        spans += [(strip, strip) for strip in range(len(layout.strip_left)) if strip not in joined]
+    dummies = (0, len(geometry.strip_left) - 1)
+    for end, y in geometry.contact_y.items():
+        joined = {strip for pair in geometry.joins[end] for strip in pair}
+        spans = list(geometry.joins[end])
+        spans += [(strip, strip) for strip in range(len(geometry.strip_left)) if strip not in joined]
         for start, stop in spans:
-            left = layout.strip_left[start] + rules.bar_inset
-            right = layout.strip_left[stop] + strip_width - rules.bar_inset
+            left = geometry.strip_left[start] + rules.bar_inset
+            right = geometry.strip_left[stop] + strip_width - rules.bar_inset
             if start == dummies[0]:
                 left = riser_left[0]
             if stop == dummies[1]:
                 right = riser_right[1]
             draw.box("metal1", left, y - bar_half, right, y + bar_half)
-    rail_bottom = layout.rail_y - rules.rail // 2
-    bar_top = layout.contact_y["top"] + bar_half
+    rail_bottom = geometry.rail_y - rules.rail // 2
+    bar_top = geometry.contact_y["top"] + bar_half
     for left, right in (riser_left, riser_right):
         draw.box("metal1", left, rail_bottom, right, bar_top)
 
     # Lead PLUS and MINUS out through Via1 to Metal2 pins
-    for terminal in layout.terminals:
+    for terminal in geometry.terminals:
         half_via = rules.via // 2
         via = terminal.via
         draw.box("via1", via.x - half_via, via.y - half_via, via.x + half_via, via.y + half_via)
@@ -265,15 +265,15 @@ def _device(w, l, segments, tech):
 
     # Draw the substrate tie under the rail
     rail_top = rail_bottom + rules.rail
-    tap_left, tap_right = layout.tap_margin, width - layout.tap_margin
+    tap_left, tap_right = geometry.tap_margin, width - geometry.tap_margin
     draw.box("activ", tap_left, rail_bottom, tap_right, rail_top)
     for x in _contact_row(tap_left + rules.activ_cont, tap_right - rules.activ_cont, rules.cont, rules.cont_space,
                           rules.grid):
-        draw.box("cont", x, layout.rail_y - half_cont, x + rules.cont, layout.rail_y + half_cont)
+        draw.box("cont", x, geometry.rail_y - half_cont, x + rules.cont, geometry.rail_y + half_cont)
     draw.box("psd", tap_left - rules.psd_activ, rail_bottom - rules.psd_activ, tap_right + rules.psd_activ,
              rail_top + rules.psd_activ)
     draw.box("metal1", rules.half_m1, rail_bottom, width - rules.half_m1, rail_top)
-    draw.pin("B", "metal1", layout.body_pin_x, layout.rail_y, half_cont, half_cont)
+    draw.pin("B", "metal1", geometry.body_pin_x, geometry.rail_y, half_cont, half_cont)
 
     ports = ["PLUS", "MINUS", "B"]
     spice = netlist.resistor_subckt(name, w, l, segments)
