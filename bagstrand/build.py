@@ -6,10 +6,11 @@ import tomllib
 from pathlib import Path
 
 from bagstrand.abutment import abutment
-from bagstrand.primitives import ParameterError, guard_ring, mirror, mos, pair
+from bagstrand.primitives import ParameterError, guard_ring, mirror, mos, pair, resistor
 from bagstrand.tech import TechError
 
-BUILDERS = {"mos": mos, "guard_ring": guard_ring, "pair": pair, "mirror": mirror}
+BUILDERS = {"mos": mos, "guard_ring": guard_ring, "pair": pair, "mirror": mirror,
+            "resistor": resistor}
 
 
 class GridError(ValueError):

@@ -355,3 +355,35 @@ l = 2.00
 ratio = [2, 4, 8]
 pattern = "common_centroid"
 ring = "substrate"
+# rppd strips 0.5 um wide, 2.7 to 31 kohm, one of them in a substrate ring
+[[resistor]]
+w = 0.50
+l = 5.00
+segments = 1
+
+[[resistor]]
+w = 0.50
+l = 10.00
+segments = 2
+ring = "substrate"
+
+[[resistor]]
+w = 0.50
+l = 10.00
+segments = 6
+
+# rppd strips 1 um wide, 2.6 to 31 kohm, the last one characterised
+[[resistor]]
+w = 1.00
+l = 10.00
+segments = 1
+
+[[resistor]]
+w = 1.00
+l = 20.00
+segments = 2
+
+[[resistor]]
+w = 1.00
+l = 20.00
+segments = 6
