@@ -7,8 +7,8 @@ to be built from it, a charge-sensitive amplifier for a hybrid X-ray pixel and
 the phase oscillator that times its frame. The amplifier follows the
 compressing amplifier of the PixFEL readout chip ("PixFEL: development of an
 X-ray diffraction imager for future FEL applications", section 2.1). Neither
-block is built yet, and the library so far holds the MOS primitive and the
-guard rings.
+block is built yet. The library so far holds the MOS primitive, the matched
+pair, the ratioed current mirror, the rppd resistor and the guard rings.
 
 Building
 --------

@@ -1,6 +1,6 @@
 # bagstrand
 
-bagstrand is a Python library of 3.3 V layout primitives for the IHP SG13G2 process, drawn with klayout.db, and the blocks built from it: a charge-sensitive amplifier with dynamic signal compression for X-ray pixels and the ring oscillator that makes its four frame phases. The thick-oxide MOS transistor with end dummies and the substrate and n-well guard rings are built. The library's sign-off run ends in `SIGNOFF OPEN`, because `signoff` refuses LVS on a bare ring, which holds no device (see `signoff/pending`). The rest of the library and both blocks are still to come.
+bagstrand is a Python library of 3.3 V layout primitives for the IHP SG13G2 process, drawn with klayout.db, and the blocks built from it: a charge-sensitive amplifier with dynamic signal compression for X-ray pixels and the ring oscillator that makes its four frame phases. The thick-oxide MOS transistor with end dummies, the matched pair, the ratioed current mirror, the rppd resistor and the substrate and n-well guard rings are built. The library's sign-off run ends in `SIGNOFF OPEN`, because `signoff` refuses LVS on a bare ring, which holds no device (see `signoff/pending`). The MIM capacitor array, the varactor bank and both blocks are still to come.
 
 ## Set-up
 
