@@ -133,7 +133,7 @@ def test_pair_offset_sigma_meets_hand_value(tmp_path):
 
     # Compare the sample sigma with A_VT / sqrt(WL)
     # The schematic draws each device as one instance, so the kit's fixed 3 nm of length mismatch is
-    # drawn once for eight fingers, and the schematic reads near 10% above the extracted cell.
+    # drawn once for eight fingers, and the schematic reads about 3% above the extracted cell.
     ratio = statistics.stdev(offsets) / PAIR_SIGMA_MV
     assert 0.75 <= ratio <= 1.25, f"offset sigma is {ratio:.3f} of the hand value {PAIR_SIGMA_MV:.3f} mV"
 
