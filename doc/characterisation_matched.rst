@@ -34,7 +34,7 @@ of the source rail reaches the simulation.
 
 With wire resistance, ``signoff extract`` took 1.1 to 1.4 s for each of these
 cells, against 0.8 to 1.1 s with capacitance only. The extraction of the whole
-library took 47 s on two cores.
+library took 32 s to 47 s on two cores.
 
 Pair offset
 -----------
@@ -118,7 +118,7 @@ Results
 -------
 
 The figures below come from the signoff run of 2026-12-22 on the worktree
-build at commit ``f903c22`` of the ``benches`` branch, run as
+build at commit ``439d1d6`` of the ``benches`` branch, run as
 ``signoff run signoff/primitives.toml --only pex,spec``. Extraction passed for
 all 92 cells, and 12 of the 16 rows of the spec check were met.
 
