@@ -19,7 +19,7 @@ MIRROR = "mirror_nmos_w2p00_l2p00_nf2_r1x4_id_d1"
 SAMPLES = 40
 SEED = 1
 
-# Pair sigma of one 80/0.6 um device
+# Offset sigma of a pair of 80/0.6 um devices
 # The kit's card sets sg13g2_hv_nmos_delvto_mm = 0.007 and divides it by sqrt(m l w) in um2 for each
 # instance, so 7 mV um is one device's sigma and a pair's difference is sqrt(2) larger.
 A_VT = math.sqrt(2) * 7.0
