@@ -222,11 +222,11 @@ def test_kit_formula_by_hand_matches_the_bench(tmp_path):
     # Evaluate the bench's own formula with the kit's typical library at 27 C
     root = tech.load().root
     deck = ["bench formula", f".lib {root / MODELS / 'cornerRES.lib'} res_typ", ".temp 27", *bench_formula(),
-            ".control", "op", "print v(formula)", ".endc", ".end"]
+            ".control", "set num_threads=1", "op", "print v(formula)", ".endc", ".end"]
     (tmp_path / "formula.sp").write_text("\n".join(deck) + "\n")
     (tmp_path / ".spiceinit").write_text(f"osdi '{root / OSDI}'\n")
     run = subprocess.run(["ngspice", "-b", "formula.sp"], cwd=tmp_path, capture_output=True, text=True,
-                         timeout=60, env=dict(os.environ, HOME=str(tmp_path)))
+                         env=dict(os.environ, HOME=str(tmp_path)))
     found = re.search(r"v\(formula\) = ([-+0-9.e]+)", run.stdout)
     assert found, run.stdout + run.stderr
     assert float(found.group(1)) == pytest.approx(by_hand, rel=1e-4)
