@@ -340,6 +340,15 @@ ratio = [1, 2, 4]
 pattern = "interdigitated"
 nf = 2
 
+# Bias mirror long enough for a 1% ratio at half the supply
+[[mirror]]
+kind = "nmos"
+w = 2.00
+l = 8.00
+ratio = [1, 4]
+pattern = "interdigitated"
+nf = 2
+
 # Mirrors split over two rows
 [[mirror]]
 kind = "nmos"
