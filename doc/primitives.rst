@@ -187,7 +187,8 @@ around 24 x 12.6 um, the large ones 1 um wide. The pairs are nmos and pmos in
 both patterns at the kit minimum (two units of two 0.30 um fingers) and at an
 input-stage size (eight units of two 5 um by 0.6 um fingers), half of them in a
 ring. The mirrors have 2 um by 2 um units in the ratios (1, 1), (1, 4) and
-(1, 2, 4) for both kinds, and (2, 8) and (2, 4, 8) over two rows. ``make`` draws every point and
+(1, 2, 4) for both kinds, (2, 8) and (2, 4, 8) over two rows, and a
+(1, 4) nmos mirror of 2/8 um units. ``make`` draws every point and
 its abutment cell and writes them to ``build/gds/NAME.gds`` and
 ``build/spice/NAME.spice``. ``signoff`` runs the kit's DRC deck, LVS and
 extraction on each cell that ``signoff/primitives.toml`` lists, so a new point
@@ -432,6 +433,186 @@ net is joined across the rows as in the pair.
 
 The name gives the ratio joined by ``x`` (``mirror_nmos_w2p00_l2p00_nf2_r1x4_id_d1``
 for the call above).
+
+Characterisation of the pair and the mirror
+-------------------------------------------
+
+Two benches measure the matched primitives on their extracted cells.
+``benches/pair_char.sp`` finds the input offset of the input-stage pair, and
+``benches/mirror_char.sp`` finds the current ratios of three nmos mirrors fed
+with IBIAS. ``signoff`` runs both at every corner on nominal devices, and over
+40 mismatch samples at typ. The cells that the benches use are extracted with
+``parasitics = "rc"``, so that the resistance of the source rail and of the
+straps reaches the simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Cell
+     - What it is
+   * - ``pair_nmos_w5p00_l0p60_nf2_u8_cc_d1_rsub0p30``
+     - input-stage pair, 8 units of 10/0.6 um a side, common centroid, in a
+       substrate ring
+   * - ``pair_nmos_w5p00_l0p60_nf2_u8_id_d1``
+     - the same pair interdigitated, without a ring
+   * - ``mirror_nmos_w2p00_l2p00_nf2_r1x4_id_d1``
+     - 1:4 mirror of 2/2 um units of two fingers
+   * - ``mirror_nmos_w2p00_l8p00_nf2_r1x4_id_d1``
+     - 1:4 mirror of 2/8 um units of two fingers
+   * - ``mirror_nmos_w2p00_l2p00_nf1_r1x2x4_id_d1_rsub0p30``
+     - 1:2:4 mirror of single-finger 2/2 um units, in a substrate ring
+
+Pair offset
+~~~~~~~~~~~
+
+The bench forces 14 uA into each drain, the current density of the
+amplifier's coupled nmos input (35 uA in 200/0.6 um) in one 80/0.6 um device.
+Each gate is driven from its own drain by an ideal amplifier with a gain of
+1000, referred to half the supply, so both drains settle within a microvolt of
+each other. The offset is gate A minus gate B, the gate difference that
+balances the pair with equal currents and equal drain levels.
+
+The kit's mismatch card sets ``sg13g2_hv_nmos_delvto_mm = 0.007`` and divides
+it by sqrt(m l w) in um2 for each instance, so 7 mV um is the sigma of one
+device's threshold, and the difference of a pair has A_VT = sqrt(2) x 7 =
+9.90 mV um. With W L = 48 um2 for one device, the hand value of the offset
+sigma is 1.43 mV. The bench prints the offset divided by that value, and the
+sigma rows hold its sigma over 40 samples between 0.75 and 1.25.
+
+The systematic offset is taken from the nominal run at each corner. The mean
+of 40 samples carries a sampling error of sigma / sqrt(40), about 0.22 mV,
+which would hide the 0.1 mV limit. Every source contact is shared by an A and
+a B finger, so the drop along the source rail is the same for both devices,
+and the layout's own offset is a few microvolts.
+
+Mirror ratio
+~~~~~~~~~~~~
+
+The bench feeds 2.5 uA, the amplifier's IBIAS, into the input of each mirror
+and measures each output current through a zero-volt source. It runs two
+operating points. In the first every output is held at half the supply, as
+for a bias leg without a cascode. In the second each output is held at its
+own input's level, as a cascode holds it, which leaves only the layout and the
+mismatch. For each output it prints the ratio to IBIAS and its error against
+the drawn ratio in percent.
+
+Results
+~~~~~~~
+
+The figures below come from the ``signoff run signoff/primitives.toml`` of
+2026-12-22 on the main build, after the long mirror was added.
+
+.. list-table:: Nominal devices
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Row
+     - typ
+     - slow_hot
+     - fast_cold
+     - Limit
+   * - ``pair_offset_cc`` (mV)
+     - 0.0019
+     - 0.0019
+     - 0.0019
+     - 0.1
+   * - ``pair_offset_id`` (mV)
+     - 0.0036
+     - 0.0037
+     - 0.0035
+     - 0.1
+   * - ``mirror_ratio``, 1:4 of 2/2 um at half the supply (%)
+     - 4.91
+     - 3.85
+     - 6.18
+     - 1
+   * - ``mirror_ratio_level``, the same at the input's level (%)
+     - 0.0036
+     - 0.0032
+     - 0.0040
+     - 1
+   * - ``mirror_long_ratio``, 1:4 of 2/8 um at half the supply (%)
+     - 0.65
+     - 0.50
+     - 0.83
+     - 1
+   * - ``mirror_three_leg_out1``, at half the supply (%)
+     - 3.60
+     - 2.78
+     - 4.57
+     - 1
+   * - ``mirror_three_leg_out2``, at half the supply (%)
+     - 3.61
+     - 2.79
+     - 4.59
+     - 1
+   * - ``mirror_three_leg_out1_level`` (%)
+     - 0.034
+     - 0.030
+     - 0.038
+     - 1
+   * - ``mirror_three_leg_out2_level`` (%)
+     - 0.022
+     - 0.019
+     - 0.024
+     - 1
+
+.. list-table:: 40 mismatch samples at typ
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Row and limit
+   * - Common-centroid offset
+     - 0.36 mV
+     - 1.38 mV (0.96 of 1.43 mV)
+     - ``pair_offset_sigma_cc``, 0.75 to 1.25
+   * - Interdigitated offset
+     - 0.15 mV
+     - 1.35 mV (0.94 of 1.43 mV)
+     - ``pair_offset_sigma_id``, 0.75 to 1.25
+   * - 1:4 of 2/2 um at half the supply
+     - +4.86%
+     - 2.62%
+     - ``mirror_ratio_sigma``, at most 2%
+   * - 1:4 of 2/2 um at the input's level
+     - -0.05%
+     - 2.54%
+     -
+   * - 1:4 of 2/8 um at half the supply
+     - +0.79%
+     - 0.71%
+     - ``mirror_long_ratio_sigma``, at most 2%
+
+The 2/2 um mirrors miss their rows, which stay on the pending list. A 2 um
+hv nmos at this current gains about 5% of drain current per volt of drain
+voltage, and the output at half the supply sits 0.9 V above the diode. With
+the output at the input's level the same cells are within 0.04% of the drawn
+ratio, so the layout adds almost nothing. The 2/8 um mirror meets 1% at half
+the supply. The sigma of the 2/2 um mirror matches its hand value,
+7 mV um x sqrt(1/8 + 1/32) = 2.77 mV of threshold difference times
+gm/Id = 10.3 /V, which is 2.84%, so its unit is too small for 2%, and the
+2/8 um unit reads 0.71%. A bias leg without a cascode therefore needs the
+longer unit.
+
+Schematic test
+~~~~~~~~~~~~~~
+
+``tests/test_matched_char.py`` runs ngspice on the schematic subcircuits in
+``build/spice`` with the kit's models and mismatch library, before
+``signoff`` runs. It places 40 copies of the common-centroid pair in one deck
+with the seed fixed at 1 and holds the sigma of their offsets within 25% of
+1.43 mV. It holds the nominal 1:4 mirror of 2/2 um within 1% of 4 with OUT1
+at the input's level, and between 4 and 4.4 at half the supply. It fails
+when ngspice, the kit or a built cell is missing.
+
+The schematic draws each device of the pair as one instance of all its
+fingers, where the extracted cell has one per finger. The kit's length
+mismatch is a fixed 3 nm for each instance whatever its size, so the
+schematic's offset sigma is about 3% larger than the extracted cell's.
 
 Guard rings
 -----------
@@ -996,8 +1177,8 @@ temperature. The tests check it at typ against a hand calculation from the
 same model files, 31,250 ohm. ``signoff`` holds the extracted cell within 2%
 of the formula at every corner.
 
-The figures below come from the ``signoff`` run of 2026-12-22 on the worktree
-build. The row was met at every corner.
+The figures below come from the ``signoff run signoff/primitives.toml`` of
+2026-12-22 on the main build. The row was met at every corner.
 
 .. list-table::
    :header-rows: 1

@@ -60,6 +60,16 @@ def test_values_at_each_limit_build(call):
     assert call().name.startswith(("pair_", "mirror_"))
 
 
+@pytest.mark.parametrize("call", [
+    lambda: pair("nmos", 0.30, 0.455, nf=2, units=1),
+    lambda: pair("pmos", 0.305, 0.405, nf=2, units=2, pattern="common_centroid"),
+    lambda: mirror("nmos", 0.30, 0.455),
+    lambda: mirror("pmos", 1.005, 2.005, (1, 4), nf=3),
+])
+def test_odd_grid_steps_build(call):
+    assert call().name.startswith(("pair_", "mirror_"))
+
+
 @pytest.mark.parametrize("counts, pattern, nf", [
     (counts, pattern, nf)
     for counts in [(1, 1), (2, 2), (4, 4), (1, 4), (4, 1), (1, 2, 4), (2, 8), (3, 3), (2, 4, 8)]

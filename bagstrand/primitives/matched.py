@@ -193,7 +193,7 @@ def draw_row(draw, kind, plan, gates, columns, gate_nets, tech):
 
     # Draw each gate up to its own contact and stub
     for x, device in zip(plan.gate_left, gates):
-        middle = x + gate // 2
+        middle = x + snap_down(gate / 2, rules.grid)
         if device is None:
             cont_bottom = rail_top + rules.polycont_activ
             cont_left = x + snap_down((gate - rules.cont) / 2, rules.grid)
@@ -204,13 +204,16 @@ def draw_row(draw, kind, plan, gates, columns, gate_nets, tech):
             continue
 
         # Run every stub past every gate track for the same reason
-        head_width = max(gate, rules.cont + 2 * rules.poly_cont)
-        head_left = middle - snap_up(head_width / 2, rules.grid)
+        # Widen the head past the gate only where the contact needs it
+        head = rules.cont + 2 * rules.poly_cont
+        head_left, head_right = x, x + gate
+        if gate < head:
+            head_left = middle - snap_up(head / 2, rules.grid)
+            head_right = head_left + 2 * snap_up(head / 2, rules.grid)
         cont_left = middle - rules.cont // 2
         head_top = plan.head_bottom + rules.cont + rules.poly_cont
         draw.box("gatpoly", x, activ.bottom - rules.endcap, x + gate, head_top)
-        draw.box("gatpoly", head_left, plan.head_bottom - rules.poly_cont,
-                 head_left + 2 * snap_up(head_width / 2, rules.grid), head_top)
+        draw.box("gatpoly", head_left, plan.head_bottom - rules.poly_cont, head_right, head_top)
         draw.box("cont", cont_left, plan.head_bottom, cont_left + rules.cont, plan.head_bottom + rules.cont)
         draw.box("metal1", middle - rules.column // 2, plan.head_bottom - rules.m1_endcap,
                  middle + rules.column // 2, plan.stub_top)

@@ -292,6 +292,15 @@ nf = 2
 units = 8
 pattern = "common_centroid"
 
+# One unit a side, which no row can centre, at an odd 5 nm step of length
+[[pair]]
+kind = "nmos"
+w = 0.30
+l = 0.455
+nf = 2
+units = 1
+pattern = "interdigitated"
+
 # Bias mirrors, one or two fingers of 2/2 um per unit
 [[mirror]]
 kind = "nmos"
@@ -348,6 +357,15 @@ l = 8.00
 ratio = [1, 4]
 pattern = "interdigitated"
 nf = 2
+
+# Three fingers a unit, at odd 5 nm steps of width and length
+[[mirror]]
+kind = "pmos"
+w = 1.005
+l = 2.005
+ratio = [1, 4]
+pattern = "interdigitated"
+nf = 3
 
 # Mirrors split over two rows
 [[mirror]]
