@@ -386,7 +386,9 @@ input first.
      - Range
    * - ``kind``, ``w``, ``l``
      - as for ``pair``
-     - as for ``pair``
+     - as for ``pair``, except that each leg beyond the second adds a drain
+       strap and takes one grid row (0.42 um) from the widest finger, which
+       is 15.85 um for eight legs
    * - ``ratio``
      - unit count of each leg, input first, default ``(1, 1)``
      - two to eight whole numbers from 1 to 32, all even for
@@ -586,6 +588,14 @@ The figures below come from the ``signoff run signoff/primitives.toml`` of
      - +0.79%
      - 0.71%
      - ``mirror_long_ratio_sigma``, at most 2%
+   * - 1:2:4 of 2/2 um, OUT1 at half the supply
+     - +3.98%
+     - 4.18%
+     - ``mirror_three_leg_out1_sigma``, at most 2%
+   * - 1:2:4 of 2/2 um, OUT2 at half the supply
+     - +4.27%
+     - 3.31%
+     - ``mirror_three_leg_out2_sigma``, at most 2%
 
 The 2/2 um mirrors miss their rows, which stay on the pending list. A 2 um
 hv nmos at this current gains about 5% of drain current per volt of drain
@@ -595,8 +605,9 @@ ratio, so the layout adds almost nothing. The 2/8 um mirror meets 1% at half
 the supply. The sigma of the 2/2 um mirror matches its hand value,
 7 mV um x sqrt(1/8 + 1/32) = 2.77 mV of threshold difference times
 gm/Id = 10.3 /V, which is 2.84%, so its unit is too small for 2%, and the
-2/8 um unit reads 0.71%. A bias leg without a cascode therefore needs the
-longer unit.
+2/8 um unit reads 0.71%. The single-finger units of the 1:2:4 mirror give
+hand values of 4.4% for OUT1 and 4.0% for OUT2. A bias leg without a cascode
+therefore needs the longer unit.
 
 Schematic test
 ~~~~~~~~~~~~~~
