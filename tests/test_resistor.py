@@ -11,7 +11,6 @@ import pytest
 from bagstrand import abutment, tech
 from bagstrand.checks import ring as ringcheck
 from bagstrand.primitives import ParameterError, resistor
-from bagstrand.primitives import resistor as resistormodule
 from bagstrand.shapes import nm
 
 from conftest import ROOT

@@ -7,7 +7,8 @@ import klayout.db as kdb
 
 from bagstrand import netlist, tech as techmodule
 from bagstrand.primitives import ring as ringmodule
-from bagstrand.primitives.mos import KINDS, LATCHUP_RULE, RINGS, Rules, contact_row, minimum_length, minimum_width
+from bagstrand.primitives.mos import (KINDS, RINGS, Rules, check_reach, contact_row, minimum_length,
+                                      minimum_width)
 from bagstrand.primitives.parameters import ParameterError, check_length
 from bagstrand.primitives.placement import PATTERNS, check_counts, place
 from bagstrand.shapes import Cell, Drawing, name_text, nm, snap_down, snap_up
@@ -103,12 +104,7 @@ def plan_row(kind, w, l, gates, straps, tracks, least_width, tech):
     width, gate = nm(w), nm(l)
 
     # Set margins from the boundary
-    if kind == "nmos":
-        device_margin = max(rules.half_activ, rules.tgo_activ, rules.tgo_gate - rules.end)
-        tap_margin = max(rules.half_activ, rules.tgo_activ, rules.half_psd + rules.psd_pwell)
-    else:
-        device_margin = rules.half_nwell + rules.nwell_pactiv
-        tap_margin = rules.half_nwell + rules.nwell_tie
+    device_margin, tap_margin = rules.margins(kind)
 
     # Stack the rail, the source and drain straps and the diffusion
     rail_y = snap_up(tap_margin + rules.rail / 2, grid_y)
@@ -118,13 +114,7 @@ def plan_row(kind, w, l, gates, straps, tracks, least_width, tech):
     activ_bottom = max(strap_y.values()) + rules.m2_width // 2
     activ_top = activ_bottom + width
 
-    # Keep every part of the finger within latch-up reach of the body tie
-    reach = rules.latchup[kind]
-    if activ_top - rail_top > reach:
-        widest = (reach - (activ_bottom - rail_top)) / 1000
-        raise ParameterError(f"w = {w:g} um is above the widest finger of {widest:g} um that keeps "
-                             f"the {kind} within {LATCHUP_RULE[kind].replace('_', '.')} of its "
-                             f"body tie; use more fingers")
+    check_reach(kind, w, activ_bottom, activ_top, rail_top, rules)
 
     # Stack the gate heads and the gate tracks
     head_bottom = activ_top + rules.polycont_activ

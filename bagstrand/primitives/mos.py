@@ -86,6 +86,23 @@ class Rules:
         self.bus = self.cont + 2 * self.poly_cont
         self.via_drop = self.via // 2 + self.m1_via_endcap
 
+    def margins(self, kind):
+        """Distances of the device diffusion and of the body tap from the boundary"""
+        if kind == "nmos":
+            return (max(self.half_activ, self.tgo_activ, self.tgo_gate - self.end),
+                    max(self.half_activ, self.tgo_activ, self.half_psd + self.psd_pwell))
+        return self.half_nwell + self.nwell_pactiv, self.half_nwell + self.nwell_tie
+
+
+def check_reach(kind, w, activ_bottom, activ_top, rail_top, rules):
+    """Keep every part of the finger within latch-up reach of the body tie"""
+    reach = rules.latchup[kind]
+    if activ_top - rail_top > reach:
+        widest = (reach - (activ_bottom - rail_top)) / 1000
+        raise ParameterError(f"w = {w:g} um is above the widest finger of {widest:g} um that keeps "
+                             f"the {kind} within {LATCHUP_RULE[kind].replace('_', '.')} of its body tie; "
+                             f"use more fingers")
+
 
 def contact_row(start, stop, size, space, grid):
     """Contact origins spread evenly between start and stop"""
@@ -122,12 +139,7 @@ def _device(kind, w, l, nf, dummies, tech):
     draw = Drawing(name, tech)
 
     # Set margins from the boundary
-    if kind == "nmos":
-        device_margin = max(rules.half_activ, rules.tgo_activ, rules.tgo_gate - rules.end)
-        tap_margin = max(rules.half_activ, rules.tgo_activ, rules.half_psd + rules.psd_pwell)
-    else:
-        device_margin = rules.half_nwell + rules.nwell_pactiv
-        tap_margin = rules.half_nwell + rules.nwell_tie
+    device_margin, tap_margin = rules.margins(kind)
 
     # Stack the tracks from the bottom
     rail_y = snap_up(tap_margin + rules.rail / 2, grid_y)
@@ -137,13 +149,7 @@ def _device(kind, w, l, nf, dummies, tech):
     activ_bottom = drain_y + rules.m2_width // 2
     activ_top = activ_bottom + width
 
-    # Keep every part of the finger within latch-up reach of the body tie
-    reach = rules.latchup[kind]
-    if activ_top - rail_top > reach:
-        widest = (reach - (activ_bottom - rail_top)) / 1000
-        raise ParameterError(f"w = {w:g} um is above the widest finger of {widest:g} um that keeps "
-                             f"the {kind} within {LATCHUP_RULE[kind].replace('_', '.')} of its body tie; "
-                             f"use more fingers")
+    check_reach(kind, w, activ_bottom, activ_top, rail_top, rules)
     gate_y = snap_up(activ_top + rules.endcap + rules.bus / 2, grid_y)
     top = max(gate_y + rules.bus // 2 + rules.half_poly, gate_y + rules.column // 2 + rules.half_m1)
     if kind == "pmos":
