@@ -1,5 +1,6 @@
 """Shared test set-up"""
 
+import json
 import os
 import sys
 from pathlib import Path
@@ -30,3 +31,16 @@ def kit_copy(tmp_path, monkeypatch):
         target.write_bytes((real / relative).read_bytes())
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
     return copy
+
+
+def set_rule(kit, name, value=None):
+    """Change one rule in a kit copy, or remove it when value is None"""
+    from bagstrand import tech
+    path = kit / tech.RULES_FILE
+    data = json.loads(path.read_text())
+    if value is None:
+        del data["drc_rules"][name]
+    else:
+        data["drc_rules"][name] = value
+    path.write_text(json.dumps(data))
+    tech.clear_cache()

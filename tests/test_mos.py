@@ -1,13 +1,13 @@
 """MOS primitive"""
 
-import json
-
 import klayout.db as kdb
 import pytest
 
 from bagstrand import tech
 from bagstrand.primitives import ParameterError, mos
 from bagstrand.shapes import nm
+
+from conftest import set_rule
 
 
 def region(cell, name):
@@ -89,21 +89,13 @@ def test_rules_are_read_at_run_time(kit_copy):
     before = mos("nmos", 1.0, 0.6, 4, 0).boundary.width()
 
     # Widen the contact space in the kit copy
-    path = kit_copy / tech.RULES_FILE
-    data = json.loads(path.read_text())
-    data["drc_rules"]["Cnt_f"] = 0.5
-    path.write_text(json.dumps(data))
-    tech.clear_cache()
+    set_rule(kit_copy, "Cnt_f", 0.5)
     after = mos("nmos", 1.0, 0.6, 4, 0).boundary.width()
     assert after > before
 
 
 def test_missing_rule_stops_the_primitive(kit_copy):
-    path = kit_copy / tech.RULES_FILE
-    data = json.loads(path.read_text())
-    del data["drc_rules"]["Gat_a3"]
-    path.write_text(json.dumps(data))
-    tech.clear_cache()
+    set_rule(kit_copy, "Gat_a3")
     with pytest.raises(tech.TechError, match="Gat_a3"):
         mos("nmos", 1.0, 0.6, 1, 0)
 

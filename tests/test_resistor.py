@@ -1,6 +1,5 @@
 """rppd resistor primitive"""
 
-import json
 import os
 import re
 import subprocess
@@ -13,7 +12,7 @@ from bagstrand.checks import ring as ringcheck
 from bagstrand.primitives import ParameterError, resistor
 from bagstrand.shapes import nm
 
-from conftest import ROOT
+from conftest import ROOT, set_rule
 
 BENCH = ROOT / "benches" / "res_char.sp"
 MODELS = "libs.tech/ngspice/models"
@@ -71,11 +70,7 @@ def test_missing_kit_stops_the_primitive(tmp_path, monkeypatch):
 
 
 def test_missing_rule_stops_the_primitive(kit_copy):
-    path = kit_copy / tech.RULES_FILE
-    data = json.loads(path.read_text())
-    del data["drc_rules"]["Rppd_c"]
-    path.write_text(json.dumps(data))
-    tech.clear_cache()
+    set_rule(kit_copy, "Rppd_c")
     with pytest.raises(tech.TechError, match="Rppd_c"):
         resistor(1.0, 10.0, 2)
 
@@ -84,11 +79,7 @@ def test_rules_are_read_at_run_time(kit_copy):
     before = resistor(1.0, 10.0, 2).boundary.width()
 
     # Widen the poly space in the kit copy
-    path = kit_copy / tech.RULES_FILE
-    data = json.loads(path.read_text())
-    data["drc_rules"]["Gat_b"] = 0.5
-    path.write_text(json.dumps(data))
-    tech.clear_cache()
+    set_rule(kit_copy, "Gat_b", 0.5)
     after = resistor(1.0, 10.0, 2).boundary.width()
     assert after > before
 

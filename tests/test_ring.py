@@ -1,7 +1,5 @@
 """Guard ring primitive"""
 
-import json
-
 import klayout.db as kdb
 import pytest
 
@@ -10,6 +8,8 @@ from bagstrand.abutment import SLOTS, abutment
 from bagstrand.primitives import ParameterError, guard_ring, mos
 from bagstrand.primitives import ring as ringmodule
 from bagstrand.shapes import nm
+
+from conftest import set_rule
 
 SHAPES = ("activ", "psd", "nwell", "cont", "metal1")
 
@@ -163,11 +163,7 @@ def test_ring_rules_are_read_at_run_time(kit_copy):
     before = guard_ring("nwell", (0, 0, 2.4, 2.1)).boundary
 
     # Widen the well's enclosure of its tie in the kit copy
-    path = kit_copy / tech.RULES_FILE
-    data = json.loads(path.read_text())
-    data["drc_rules"]["NW_e1"] = 1.5
-    path.write_text(json.dumps(data))
-    tech.clear_cache()
+    set_rule(kit_copy, "NW_e1", 1.5)
     after = guard_ring("nwell", (0, 0, 2.4, 2.1)).boundary
     assert after.width() > before.width()
 
