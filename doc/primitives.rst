@@ -158,19 +158,19 @@ Abutment cells
 
 ``bagstrand.abutment.abutment(cell)`` places nine copies of a cell in three
 rows of three, so that the DRC deck sees every way in which two copies can
-abut. Neighbouring copies meet left edge to right edge, left edge to left edge,
-right edge to right edge, bottom edge to top edge, bottom edge to bottom edge
-and top edge to top edge. Each of these pairings appears twice, once with both
-copies mirrored alike along the shared edge and once with one of them mirrored
-against the other, and each of the four orientations is used.
-``bagstrand.abutment.SLOTS`` lists the copies with their column, row
-and mirroring. The result is a ``Cell`` named after the primitive with
-``_abut`` appended. The copies are numbered 0 to 8 row by row from the
-bottom left, and the pins of copy k are relabelled with ``_k`` appended
-(``D_k``, ``G_k``, ``S_k``), while the rails keep their names in all nine copies. The rails are B
+abut. Neighbouring copies meet left edge to right edge, left edge to left
+edge, right edge to right edge, bottom edge to top edge, bottom edge to bottom
+edge and top edge to top edge. Each of these pairings appears twice, once with
+both copies mirrored alike along the shared edge and once with one of them
+mirrored against the other, and each of the four orientations is used.
+``bagstrand.abutment.SLOTS`` lists the copies with their column, row and
+mirroring. The result is a ``Cell`` named after the primitive with ``_abut``
+appended. The copies are numbered 0 to 8 row by row from the bottom left, and
+the pins of copy k are relabelled with ``_k`` appended (``D_k``, ``G_k``,
+``S_k``), while the rails keep their names in all nine copies. The rails are B
 and, in a cell with a guard ring, the ring's port, and a bare ring's only rail
-is its port. The rails of the copies do not touch, because each copy keeps
-its half spacing, and the level above is expected to join them. The sign-off
+is its port. The rails of the copies do not touch, because each copy keeps its
+half spacing, and the level above is expected to join them. The sign-off
 configuration says so for each abutment cell with a list such as
 ``joined = ["B", "VDD"]``.
 
@@ -178,19 +178,22 @@ Parameter grid
 --------------
 
 The points that are built and checked are listed in
-``tests/cases/primitives.toml``, one ``[[mos]]``, ``[[pair]]``, ``[[mirror]]``
-or ``[[guard_ring]]`` table each, whose keys are the parameters of the call. Besides the transistors
-without a ring, the grid holds eight transistors in guard rings, nmos and pmos
-each in both rings at the minimum size and at a large size, two of them with a
-1 um ring. It also holds four bare rings, each kind around 0.48 x 0.42 um and
-around 24 x 12.6 um, the large ones 1 um wide. The pairs are nmos and pmos in
-both patterns at the kit minimum (two units of two 0.30 um fingers) and at an
-input-stage size (eight units of two 5 um by 0.6 um fingers), half of them in a
-ring. The mirrors have 2 um by 2 um units in the ratios (1, 1), (1, 4) and
-(1, 2, 4) for both kinds, (2, 8) and (2, 4, 8) over two rows, and a
-(1, 4) nmos mirror of 2/8 um units. ``make`` draws every point and
-its abutment cell and writes them to ``build/gds/NAME.gds`` and
-``build/spice/NAME.spice``. ``signoff`` runs the kit's DRC deck, LVS and
+``tests/cases/primitives.toml``, one ``[[mos]]``, ``[[pair]]``, ``[[mirror]]``,
+``[[resistor]]`` or ``[[guard_ring]]`` table each, whose keys are the parameters of the call.
+Besides the transistors without a ring, the grid holds eight transistors in
+guard rings, nmos and pmos each in both rings at the minimum size and at a
+large size, two of them with a 1 um ring. It also holds four bare rings, each
+kind around 0.48 x 0.42 um and around 24 x 12.6 um, the large ones 1 um wide.
+The pairs are nmos and pmos in both patterns at the kit minimum (two units of
+two 0.30 um fingers) and at an input-stage size (eight units of two 5 um by
+0.6 um fingers), half of them in a ring. The mirrors have 2 um by 2 um units
+in the ratios (1, 1), (1, 4) and (1, 2, 4) for both kinds, (2, 8) and
+(2, 4, 8) over two rows, and a (1, 4) nmos mirror of 2/8 um units. One pair of
+a single unit a side and one mirror of three fingers a unit sit at odd 5 nm
+steps of length. The resistors have 1, 2 and 6 strips at widths of 0.5 um and
+1 um, one of them in a ring. ``make`` draws
+every point and its abutment cell and writes them to ``build/gds/NAME.gds``
+and ``build/spice/NAME.spice``. ``signoff`` runs the kit's DRC deck, LVS and
 extraction on each cell that ``signoff/primitives.toml`` lists, so a new point
 must still be added to both files.
 
@@ -433,8 +436,8 @@ net is joined across the rows as in the pair.
      - Metal1
      - body rail
 
-The name gives the ratio joined by ``x`` (``mirror_nmos_w2p00_l2p00_nf2_r1x4_id_d1``
-for the call above).
+The name gives the ratio joined by ``x``
+(``mirror_nmos_w2p00_l2p00_nf2_r1x4_id_d1`` for the call above).
 
 Characterisation of the pair and the mirror
 -------------------------------------------
@@ -1028,17 +1031,18 @@ ring, the ring's kind and width are appended as for ``mos``
 Layout
 ~~~~~~
 
-The strips run from bottom to top, Gat.b (0.18 um) apart, which also keeps
-the Metal1 over neighbouring heads M1.e apart. Each strip has a body between
-two heads. The body is drawn on PolyRes and is covered by one salicide block
+The strips run from bottom to top, Gat.b (0.18 um) apart, which also keeps the
+Metal1 over neighbouring heads M1.e apart. Each strip has a body between two
+heads. The body is drawn on PolyRes and is covered by one salicide block
 across all strips, which extends Sal.c beyond the outer strips. Each head is
 GatPoly as wide as the strip and holds one row of contacts, whose edge lies
 exactly Rppd.c from the salicide block as the deck requires. A head is
 therefore Cnt.d plus Cnt.a plus Rppd.c long (0.43 um). At a width of 0.5 um
-only one contact fits across a head, and two or more fit from 0.64 um up. One box of pSD and one of EXTBlock, the same size, enclose all the poly by
-the largest of Rppd.b, Rppd.d and Sal.c (0.2 um) and so also hold the
-salicide block. Thick gate oxide covers the whole cell, as in every cell of
-the 3.3 V library.
+only one contact fits across a head, and two or more fit from 0.64 um up. One
+box of pSD and one of EXTBlock, the same size, enclose all the poly by the
+largest of Rppd.b, Rppd.d and Sal.c (0.2 um) and so also hold the salicide
+block. Thick gate oxide covers the whole cell, as in every cell of the 3.3 V
+library.
 
 .. list-table::
    :header-rows: 1
