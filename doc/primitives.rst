@@ -506,7 +506,8 @@ Results
 ~~~~~~~
 
 The figures below come from the ``signoff run signoff/primitives.toml`` of
-2026-12-22 on the main build, after the long mirror was added.
+2026-12-22 that ``.ci/run`` made on a fresh clone of main, the same run as the
+guard ring results below.
 
 .. list-table:: Nominal devices
    :header-rows: 1
@@ -881,7 +882,7 @@ top cell must hold (1 unless given):
 .. code-block:: text
 
    python -m bagstrand.checks.ring --grid tests/cases/primitives.toml --gds build/gds
-   python -m bagstrand.checks.ring --kind substrate --rings 4 FILE.gds ...
+   python -m bagstrand.checks.ring --kind substrate --rings 9 FILE.gds ...
 
 Each file gets one line beginning with ``pass`` or ``fail``.
 
@@ -907,21 +908,23 @@ files that ``signoff`` reads, and pytest runs it on a build of its own.
 Results
 ~~~~~~~
 
-The guard rings were built and checked in the sign-off run below.
+The guard rings were built and checked in the sign-off run below, the last
+one of this change, over the whole grid with the pairs, mirrors and resistors.
 
 .. list-table::
    :header-rows: 1
    :widths: 25 75
 
    * - Run
-     - ``signoff run signoff/primitives.toml`` on 2026-12-22
+     - ``signoff run signoff/primitives.toml`` on 2026-12-22, from
+       ``.ci/run`` on a fresh clone of main
    * - DRC
-     - passed on all 60 cells
+     - passed on all 110 cells
    * - Extraction
-     - passed on all 60 cells
+     - passed on all 110 cells
    * - LVS
-     - passed on the 52 cells that hold devices, among them every transistor
-       in a ring and its abutment cell
+     - passed on the 102 cells that hold devices, among them every cell in a
+       ring and its abutment cell
    * - LVS of bare rings
      - refused on the 8 bare-ring cells ("the schematic holds no device"),
        which is listed as a tool row on the pending list
@@ -929,9 +932,9 @@ The guard rings were built and checked in the sign-off run below.
    * - Fault ``ring_segment_deleted``
      - reported caught
 
-On the same build the ring continuity check passed on every ringed cell, with
-a worst contact gap between 185 nm and 210 nm. The cell areas from that run,
-in um2, are:
+On the same build the ring continuity check passed on all 40 ringed cells,
+with a worst contact gap between 185 nm and 210 nm. The areas of the MOS and
+ring cells from that run, in um2, are:
 
 .. list-table::
    :header-rows: 1
@@ -1192,8 +1195,9 @@ temperature. The tests check it at typ against a hand calculation from the
 same model files, 31,250 ohm. ``signoff`` holds the extracted cell within 2%
 of the formula at every corner.
 
-The figures below come from the ``signoff run signoff/primitives.toml`` of
-2026-12-22 on the main build. The row was met at every corner.
+The figures below come from the same ``signoff run signoff/primitives.toml``
+of 2026-12-22 as the pair and mirror results. The row was met at every
+corner.
 
 .. list-table::
    :header-rows: 1
