@@ -7,8 +7,8 @@ import klayout.db as kdb
 
 from bagstrand import netlist, tech as techmodule
 from bagstrand.primitives import ring as ringmodule
-from bagstrand.primitives.mos import (KINDS, RINGS, Rules, check_reach, contact_row, minimum_length,
-                                      minimum_width)
+from bagstrand.primitives.mos import (KINDS, RINGS, Rules, check_reach, contact_row, draw_tie,
+                                      minimum_length, minimum_width)
 from bagstrand.primitives.parameters import ParameterError, check_length
 from bagstrand.primitives.placement import PATTERNS, check_counts, place
 from bagstrand.shapes import Cell, Drawing, name_text, nm, snap_down, snap_up
@@ -210,19 +210,9 @@ def draw_row(draw, kind, plan, gates, columns, gate_nets, tech):
         y = plan.tracks[gate_nets[device]]
         draw.box("via1", middle - half, y - half, middle + half, y + half)
 
-    # Draw the body tap under the rail
-    rail_bottom = plan.rail_y - rules.rail // 2
-    tap_left, tap_right = plan.tap_margin, width - plan.tap_margin
-    draw.box("activ", tap_left, rail_bottom, tap_right, rail_top)
-    for x in contact_row(tap_left + rules.activ_cont, tap_right - rules.activ_cont,
-                                   rules.cont, rules.cont_space, rules.grid):
-        draw.box("cont", x, plan.rail_y - rules.cont // 2, x + rules.cont, plan.rail_y + rules.cont // 2)
-    if kind == "nmos":
-        draw.box("psd", tap_left - rules.psd_pwell, rail_bottom - rules.psd_pwell,
-                 tap_right + rules.psd_pwell, rail_top + rules.psd_pwell)
+    draw_tie(draw, kind == "nmos", width, plan.tap_margin, plan.rail_y, rules)
 
-    # Draw the rail, straps and tracks across the row
-    draw.box("metal1", rules.half_m1, rail_bottom, width - rules.half_m1, rail_top)
+    # Draw the straps and tracks across the row
     for y in list(plan.straps.values()) + list(plan.tracks.values()):
         draw.box("metal2", rules.half_m2, y - rules.m2_width // 2, width - rules.half_m2, y + rules.m2_width // 2)
 

@@ -104,6 +104,20 @@ def check_reach(kind, w, activ_bottom, activ_top, rail_top, rules):
                              f"use more fingers")
 
 
+def draw_tie(draw, p_type, width, margin, rail_y, rules):
+    """Body tie across the cell under its Metal1 rail, p+ in the substrate or n+ in a well"""
+    bottom, top = rail_y - rules.rail // 2, rail_y - rules.rail // 2 + rules.rail
+    left, right = margin, width - margin
+    draw.box("activ", left, bottom, right, top)
+    for x in contact_row(left + rules.activ_cont, right - rules.activ_cont, rules.cont, rules.cont_space,
+                         rules.grid):
+        draw.box("cont", x, rail_y - rules.cont // 2, x + rules.cont, rail_y + rules.cont // 2)
+    if p_type:
+        draw.box("psd", left - rules.psd_pwell, bottom - rules.psd_pwell, right + rules.psd_pwell,
+                 top + rules.psd_pwell)
+    draw.box("metal1", rules.half_m1, bottom, width - rules.half_m1, top)
+
+
 def contact_row(start, stop, size, space, grid):
     """Contact origins spread evenly between start and stop"""
     count = max(1, (stop - start + space) // (size + space))
@@ -222,20 +236,11 @@ def _device(kind, w, l, nf, dummies, tech):
                           rules.cont, rules.cont_space, rules.grid):
         draw.box("cont", x, gate_y - rules.cont // 2, x + rules.cont, gate_y + rules.cont // 2)
 
-    # Draw the body tap under the rail
-    tap_left, tap_right = tap_margin, cell_width - tap_margin
-    draw.box("activ", tap_left, rail_y - rules.rail // 2, tap_right, rail_top)
-    for x in contact_row(tap_left + rules.activ_cont, tap_right - rules.activ_cont,
-                          rules.cont, rules.cont_space, rules.grid):
-        draw.box("cont", x, rail_y - rules.cont // 2, x + rules.cont, rail_y + rules.cont // 2)
-    if kind == "nmos":
-        draw.box("psd", tap_left - rules.psd_pwell, rail_y - rules.rail // 2 - rules.psd_pwell,
-                 tap_right + rules.psd_pwell, rail_top + rules.psd_pwell)
+    draw_tie(draw, kind == "nmos", cell_width, tap_margin, rail_y, rules)
 
-    # Draw the rails and straps across the cell
+    # Draw the gate strap and the straps across the cell
     left_m1, right_m1 = rules.half_m1, cell_width - rules.half_m1
     left_m2, right_m2 = rules.half_m2, cell_width - rules.half_m2
-    draw.box("metal1", left_m1, rail_y - rules.rail // 2, right_m1, rail_top)
     draw.box("metal1", left_m1, gate_y - rules.column // 2, right_m1, gate_y + rules.column // 2)
     for y in (source_y, drain_y):
         draw.box("metal2", left_m2, y - rules.m2_width // 2, right_m2, y + rules.m2_width // 2)

@@ -6,7 +6,7 @@ import klayout.db as kdb
 
 from bagstrand import netlist, tech as techmodule
 from bagstrand.primitives import ring as ringmodule
-from bagstrand.primitives.mos import contact_row
+from bagstrand.primitives.mos import Rules, contact_row, draw_tie
 from bagstrand.primitives.parameters import ParameterError, check_length
 from bagstrand.shapes import Cell, Drawing, name_text, nm, snap_down, snap_up
 
@@ -263,16 +263,7 @@ def _device(w, l, segments, tech):
         draw.box("metal2", stub.left, stub.bottom, stub.right, stub.top)
         draw.pin(terminal.name, "metal2", terminal.pin.x, terminal.pin.y, half_cont, half_cont)
 
-    # Draw the substrate tie under the rail
-    rail_top = rail_bottom + rules.rail
-    tap_left, tap_right = geometry.tap_margin, width - geometry.tap_margin
-    draw.box("activ", tap_left, rail_bottom, tap_right, rail_top)
-    for x in contact_row(tap_left + rules.activ_cont, tap_right - rules.activ_cont, rules.cont, rules.cont_space,
-                          rules.grid):
-        draw.box("cont", x, geometry.rail_y - half_cont, x + rules.cont, geometry.rail_y + half_cont)
-    draw.box("psd", tap_left - rules.psd_activ, rail_bottom - rules.psd_activ, tap_right + rules.psd_activ,
-             rail_top + rules.psd_activ)
-    draw.box("metal1", rules.half_m1, rail_bottom, width - rules.half_m1, rail_top)
+    draw_tie(draw, True, width, geometry.tap_margin, geometry.rail_y, Rules(tech))
     draw.pin("B", "metal1", geometry.body_pin_x, geometry.rail_y, half_cont, half_cont)
 
     ports = ["PLUS", "MINUS", "B"]
