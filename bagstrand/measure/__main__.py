@@ -10,6 +10,7 @@ from bagstrand.measure import csa
 from bagstrand.measure.waveform import WaveformError, read
 
 DATA = "csa_tran.txt"
+REFERENCE = "csa_empty.txt"
 
 
 def _parser():
@@ -18,6 +19,9 @@ def _parser():
     parser.add_argument("bench", choices=csa.BENCHES)
     parser.add_argument("--data", type=Path,
                         help=f"ngspice wrdata file, {DATA} in $SIGNOFF_DIR or the current folder by default")
+    parser.add_argument("--reference", type=Path,
+                        help=f"wrdata file of the same frames without input, read by the full and burst benches, "
+                             f"{REFERENCE} beside the data file by default")
     parser.add_argument("--expect-swing", type=float, metavar="V",
                         help="full step from the sizing estimate, required by the full and supply benches")
     return parser
@@ -35,10 +39,14 @@ def main(arguments=None):
 
     # Read the run folder, since a bench's post script starts in the project's root
     data = args.data or Path(os.environ.get("SIGNOFF_DIR", ".")) / DATA
+    reference = args.reference or data.parent / REFERENCE
 
     # Compute every figure before printing any
+    columns = csa.columns(args.bench)
     try:
-        figures = csa.measure(args.bench, read(data, csa.COLUMNS), swing)
+        wave = read(data, columns)
+        empty = read(reference, columns) if args.bench in csa.REFERENCED else None
+        figures = csa.measure(args.bench, wave, swing, empty)
     except (WaveformError, csa.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -32,11 +32,11 @@ def _is_number(text):
     return True
 
 
-def _number(text, line):
+def _number(text, line, path):
     try:
         return float(text)
     except ValueError:
-        raise WaveformError(f"line {line} holds {text!r}, which is not a number") from None
+        raise WaveformError(f"line {line} of {path} holds {text!r}, which is not a number") from None
 
 
 def read(path, required=()):
@@ -72,7 +72,7 @@ def read(path, required=()):
         if len(fields) != len(names):
             raise WaveformError(f"line {number} of {path} has {len(fields)} fields where the first line "
                                 f"names {len(names)}")
-        rows.append([_number(field, number) for field in fields])
+        rows.append([_number(field, number, path) for field in fields])
     if len(rows) < 2:
         raise WaveformError(f"{path} holds {len(rows)} rows of data")
     table = np.array(rows)
@@ -80,7 +80,10 @@ def read(path, required=()):
     if bad.any():
         raise WaveformError(f"line {lines[1 + int(np.argmax(bad))][0]} of {path} holds NaN or infinity")
 
-    return Waveform({name: table[:, index] for index, name in enumerate(names)})
+    try:
+        return Waveform({name: table[:, index] for index, name in enumerate(names)})
+    except WaveformError as error:
+        raise WaveformError(f"in {path} {error}") from None
 
 
 class Waveform:
