@@ -50,6 +50,8 @@ HOLDS = ("reset", "p1")
 SOURCES = (("channel", ("idid", "ididedge")), ("induced gate", ("igig",)), ("gate resistance", ("rgate",)),
            ("flicker", ("flicker",)))
 
+NAME_STARTS = ("frequency", "onoise_", "inoise_", "v(", "i(")
+
 
 class NoiseError(RuntimeError):
     """The noise run cannot give a figure"""
@@ -190,13 +192,28 @@ def read_figures(text, names):
     return {name: values[name] for name in names}
 
 
+def header_names(line):
+    """Vector names of a wrdata header
+
+    The kit's rppd names its noise sources with spaces ("nr1_body 1/f noise"), so a word that does not
+    start a vector name belongs to the name before it.
+    """
+    names = []
+    for word in line.lower().split():
+        if names and not word.startswith(NAME_STARTS):
+            names[-1] += " " + word
+        else:
+            names.append(word)
+    return names
+
+
 def read_columns(path, complex_values):
     """Columns of a wrdata file by lower-case name"""
     path = Path(path)
     if not path.is_file():
         raise NoiseError(f"ngspice wrote no {path}")
     lines = path.read_text().splitlines()
-    names = lines[0].lower().split()
+    names = header_names(lines[0])
     data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
     if data.ndim != 2 or data.shape[1] != len(names) or len(data) < 2:
         raise NoiseError(f"{path} is not a table of {len(names)} columns")

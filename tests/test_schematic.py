@@ -18,27 +18,48 @@ SCHEMATIC = ROOT / "xschem" / "csa.sch"
 KIT = "ihp-sg13g2"
 
 PORTS = ["in", "out", "m0", "m1", "rst", "rstb", "rstc", "pre", "inj", "en50", "en500", "ibias", "vdd", "vss"]
-KIT_DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim")
+KIT_DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim", "rppd")
+UNFINGERED = ("cap_cmim", "rppd")
 KIT_SYMBOLS = {f"sg13g2_pr/{device}.sym" for device in KIT_DEVICES}
 PIN_SYMBOLS = {"ipin.sym", "opin.sym", "iopin.sym", "lab_pin.sym"}
 MICRONS = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6, "f": 1e-9}
 NUMBER = re.compile(r"^([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)$")
 
-# Nets in the kit's pin order, d g s b for MOS and top bottom for capacitors
+# Nets in the kit's pin order, d g s b for MOS, top bottom for capacitors and both ends and body for resistors
 TERMINALS = {
-    "MB1": ("ibias", "ibias", "vss", "vss"),
-    "MB2": ("vcp", "ibias", "vss", "vss"),
-    "MB3": ("pbias", "pbias", "vdd", "vdd"),
-    "MB4": ("vcp", "vcp", "pbias", "pbias"),
-    "MB5": ("vcn", "pbias", "vdd", "vdd"),
-    "MB6": ("vcn", "vcn", "vrefn", "vss"),
+    "MB1C": ("ibias", "ibias", "nbias", "vss"),
+    "MB1": ("nbias", "nbias", "vss", "vss"),
+    "CIB": ("nbias", "vss"),
+    "CIK": ("ibias", "vss"),
+    "MB2": ("ib2", "nbias", "vss", "vss"),
+    "MB2C": ("pbias", "ibias", "ib2", "vss"),
+    "MB3": ("pb1", "pbias", "vdd", "vdd"),
+    "MB3C": ("pbias", "vckp", "pb1", "vdd"),
+    "CPB": ("pbias", "vdd"),
+    "MB9": ("cpx", "cpx", "vdd", "vdd"),
+    "MB4": ("vcpd", "vcpd", "cpx", "vdd"),
+    "MB8": ("vcpd", "nbias", "vss", "vss"),
+    "RCP": ("vcpd", "vcp", "vss"),
+    "CCP": ("vcp", "vdd"),
+    "MB10": ("vcnd", "pbias", "vdd", "vdd"),
+    "MB6": ("vcnd", "vcnd", "cnx", "vss"),
+    "MB11": ("cnx", "cnx", "vss", "vss"),
+    "RCN": ("vcnd", "vcn", "vss"),
+    "CCN": ("vcn", "vss"),
+    "MB13": ("ckx", "ckx", "vdd", "vdd"),
+    "MB14": ("vckp", "vckp", "ckx", "ckx"),
+    "MB12": ("vckp", "nbias", "vss", "vss"),
+    "CCK": ("vckp", "vdd"),
+    "MB5": ("vrefn", "pbias", "vdd", "vdd"),
     "MB7": ("vrefn", "vrefn", "vss", "vss"),
+    "CVR": ("vrefn", "vss"),
     "MP1": ("np", "in", "vdd", "vdd"),
     "MP2": ("out", "vcp", "np", "vdd"),
     "MN2": ("out", "vcn", "nn", "vss"),
     "MN1": ("nn", "gn", "vss", "vss"),
     "CC": ("in", "gn"),
     "MPRE": ("gn", "pre", "vrefn", "vss"),
+    "MPRED": ("gn", "preb", "gn", "vss"),
     "MV1": ("in", "out", "in", "vdd"),
     "MV2": ("in", "b2", "in", "vdd"),
     "MV3": ("in", "b3", "in", "vdd"),
@@ -54,14 +75,16 @@ TERMINALS = {
     "MRF": ("in", "rstb", "outs", "vdd"),
     "MRD": ("in", "rst", "in", "vdd"),
     "MDF": ("out", "out", "outs", "outs"),
+    "MSF": ("outs", "rst", "out", "vdd"),
     "MRC": ("in", "rstcb", "outsc", "vdd"),
     "MRCD": ("in", "rstc", "in", "vdd"),
     "MDC": ("out", "out", "outsc", "outsc"),
+    "MSC": ("outsc", "rstc", "out", "vdd"),
     "MKS": ("ks1", "pbias", "vdd", "vdd"),
-    "MKSC": ("ks2", "vcp", "ks1", "vdd"),
+    "MKSC": ("ks2", "vckp", "ks1", "vdd"),
     "MKSW": ("outs", "rstb", "ks2", "vdd"),
-    "MKN": ("kn1", "ibias", "vss", "vss"),
-    "MKNC": ("kn2", "vcn", "kn1", "vss"),
+    "MKN": ("kn1", "nbias", "vss", "vss"),
+    "MKNC": ("kn2", "ibias", "kn1", "vss"),
     "MKNW": ("out", "rst", "kn2", "vss"),
     "C50": ("top50", "bot50"),
     "MEN50": ("top50", "en50b", "in", "vdd"),
@@ -86,6 +109,7 @@ GATES = {
     "XINV5": ("inv", ("rstc", "rstcb", "vdd", "vss")),
     "XINV6": ("inv", ("en50", "en50b", "vdd", "vss")),
     "XINV7": ("inv", ("en500", "en500b", "vdd", "vss")),
+    "XINV8": ("inv", ("pre", "preb", "vdd", "vss")),
 }
 
 # Gate cells with their ports and devices, as model, nets, width and length in um
@@ -115,7 +139,7 @@ def expected_devices():
     expected = {}
     for name in TERMINALS:
         entry = table[name]
-        fingers = None if entry["model"] == "cap_cmim" else entry.get("ng", 1)
+        fingers = None if entry["model"] in UNFINGERED else entry.get("ng", 1)
         expected[name] = (entry["model"], entry["w"], entry["l"], fingers)
     return expected
 
@@ -249,6 +273,8 @@ def size_problems(netlist, devices):
             problems.append(f"{name} ng {parameters.get('ng', '1')}, expected {fingers}")
         if parameters.get("m", "1") != "1":
             problems.append(f"{name} has multiplier m={parameters['m']}")
+        if model == "rppd" and parameters.get("b") != "0":
+            problems.append(f"{name} has b={parameters.get('b')}, expected a straight strip with b=0")
     return problems
 
 
@@ -379,6 +405,21 @@ def test_changed_width_is_reported(tmp_path):
 
     problems = compare(parse(netlist(schematic, tmp_path)), expected_devices())
     assert problems == ["MSD4 w 6 um, expected 60 um"]
+
+
+def test_changed_resistor_is_reported(tmp_path):
+    # Shorten RCP, bend it and tie its body to VDD
+    copy = tmp_path / "xschem"
+    shutil.copytree(SCHEMATIC.parent, copy)
+    schematic = copy / SCHEMATIC.name
+    text, count = re.subn(r"\{name=RCP ([^}]*)\bl=40u([^}]*)\bb=0 body=vss",
+                          r"{name=RCP \g<1>l=20u\g<2>b=2 body=vdd", schematic.read_text())
+    assert count == 1
+    schematic.write_text(text)
+
+    problems = compare(parse(netlist(schematic, tmp_path)), expected_devices())
+    assert problems == ["RCP l 20 um, expected 40 um", "RCP has b=2, expected a straight strip with b=0",
+                        "RCP on ('vcpd', 'vcp', 'vdd'), expected ('vcpd', 'vcp', 'vss')"]
 
 
 def test_missing_schematic_fails(tmp_path):

@@ -57,8 +57,8 @@ def synthetic_sizes():
     sizes.update(mp1_w=100.0, mn1_w=100.0, mp2_w=100.0, mn2_w=100.0, mdf_w=100.0, mdc_w=100.0, mrf_w=10.0,
                  mrd_w=5.0, mrc_w=10.0, mrcd_w=5.0, sd4_w=100.0, sg4_w=100.0, sg3_w=20.0, sg2_w=10.0, hold_w=1.0,
                  v1_w=2000.0, v2_w=2000.0, v3_w=4000.0, v4_w=12000.0, mks_w=100.0, mkn_w=100.0, mksc_w=100.0,
-                 mknc_w=100.0, mksw_w=10.0, mknw_w=10.0, men50_w=10.0, men500_w=10.0, mpre_w=10.0, mb7_w=100.0,
-                 cc_w=10.0, cc_l=10.0)
+                 mknc_w=100.0, mksw_w=10.0, mknw_w=10.0, men50_w=10.0, men500_w=10.0, mpre_w=10.0, mpred_w=5.0,
+                 msf_w=10.0, msc_w=10.0, mb7_w=100.0, cc_w=10.0, cc_l=10.0)
     return sizes
 
 
@@ -144,39 +144,52 @@ def test_switch_drop_is_current_times_resistance():
     assert formulas.switch_drop(80.0, 263e-6) == pytest.approx(21.04e-3)
 
 
+def test_bias_currents_from_the_mirror_ratios():
+    # 16/4 units carry IBIAS, the 8/4 halves 1.25 uA into vcp, vcn and vrefn, a 4/4 quarter into vckp
+    currents = csa.bias_currents(csa.DESIGN, csa.pinned_sizes())
+    assert currents == pytest.approx({"mb1": 2.5e-6, "mb2": 2.5e-6, "mb3": 2.5e-6, "mb5": 1.25e-6, "mb8": 1.25e-6,
+                                      "mb10": 1.25e-6, "mb12": 0.625e-6}, rel=1e-9)
+
+    # A wider MB2 raises pbias and every PMOS copy with it
+    wider = csa.bias_currents(csa.DESIGN, dict(csa.pinned_sizes(), mb2_w=32.0))
+    assert wider["mb3"] == pytest.approx(5e-6)
+    assert wider["mb10"] == pytest.approx(2.5e-6)
+    assert wider["mb12"] == pytest.approx(0.625e-6)
+
+
 def test_supply_over_both_frames():
-    # 35 + 2.5 + 2 x 2.5 + 30 x 48.0/202.2 = 49.62 uA, and 30 x 55.6/222.4 = 7.5 uA of IK at 4.5 MHz
+    # 35 + 2.5 + (2.5 + 3 x 1.25 + 0.625) + 30 x 48.0/202.2 = 51.50 uA, and 30 x 55.6/222.4 = 7.5 uA of IK at 4.5 MHz
     sizes = csa.pinned_sizes()
     worst = csa.supply(csa.DESIGN, sizes, 48.0e-9, 202.2e-9)
     nominal = csa.supply(csa.DESIGN, sizes, 55.6e-9, 222.4e-9)
-    assert worst["branches"] == pytest.approx(5e-6, rel=1e-9)
+    assert worst["branches"] == pytest.approx(6.875e-6, rel=1e-9)
     assert worst["ik"] == pytest.approx(30e-6 * 48.0 / 202.2, rel=1e-9)
-    assert worst["total"] == pytest.approx(49.6217e-6, rel=1e-5)
-    assert nominal["total"] == pytest.approx(50.0e-6, rel=1e-9)
+    assert worst["total"] == pytest.approx(51.4967e-6, rel=1e-5)
+    assert nominal["total"] == pytest.approx(51.875e-6, rel=1e-9)
     assert worst["total"] == pytest.approx(sum(v for k, v in worst.items() if k != "total"), rel=1e-9)
 
-    # A 95 uA boost over 24 ns of the 222.4 ns frame adds 10.25 uA
+    # A 95 uA boost over 16 ns of the 222.4 ns frame adds 6.83 uA
     boosted = csa.supply(csa.DESIGN, dict(sizes, ik_boost=95e-6), 55.6e-9, 222.4e-9)
-    assert boosted["boost"] == pytest.approx(10.2518e-6, rel=1e-4)
+    assert boosted["boost"] == pytest.approx(6.8345e-6, rel=1e-4)
 
 
 def test_boost_at_the_coarse_diode_density():
-    # 30 uA x 720/120 = 180 uA, over 24 ns of 222.4 and 202.2 ns
+    # 30 uA x 360/120 = 90 uA, over 16 ns of 222.4 and 202.2 ns
     result = derive.derive_boost(csa.DESIGN, csa.pinned_sizes())
-    assert result["matched"] == pytest.approx(180e-6)
-    assert result["costs"] == pytest.approx([19.42e-6, 21.36e-6], rel=1e-3)
+    assert result["matched"] == pytest.approx(90e-6)
+    assert result["costs"] == pytest.approx([6.475e-6, 7.122e-6], rel=1e-3)
 
-    # (58 - 49.62) uA / (24/202.2) = 70.6 uA, rounded down to 70 uA
-    assert result["boost"] == pytest.approx(70e-6)
+    # (58 - 51.50) uA / (16/202.2) = 82 uA, rounded down to 80 uA
+    assert result["boost"] == pytest.approx(80e-6)
 
 
 def test_bias_widths_from_the_current_ratios():
-    # 200 um x 2.5/35 = 14.29 um, 30/2.5 = 12 units of 6 um
+    # 200 um x 1.25/35 = 7.14 um, 30/2.5 = 12 units of 16 um, and the drawn 8 um replica gives 31.25 uA
     result = derive.derive_bias(csa.DESIGN, csa.pinned_sizes())
-    assert result["mb7"] == pytest.approx(14.2857, rel=1e-4)
-    assert result["mks"] == pytest.approx(72.0)
-    assert result["mkn"] == pytest.approx(72.0)
-    assert result["input"] == pytest.approx(35e-6, rel=1e-3)
+    assert result["mb7"] == pytest.approx(7.14286, rel=1e-4)
+    assert result["mks"] == pytest.approx(192.0)
+    assert result["mkn"] == pytest.approx(192.0)
+    assert result["input"] == pytest.approx(31.25e-6, rel=1e-3)
     assert result["ik"] == pytest.approx(30e-6)
 
 
@@ -259,16 +272,18 @@ def test_input_capacitance_is_the_sum_of_its_parts(fixed_cox):
             assert parts["total"] == pytest.approx(sum(v for k, v in parts.items() if k != "total"))
 
     # Add mode 2 by hand: bank 2,000, 2,000, 4,000 and 12,000 um, switches 10 um per 16 fF whole and 8 fF a side
-    # The coupled gate holds 120 fF of MN1 and the 8 fF side of the off refresh switch.
+    # The coupled gate holds 120 fF of MN1, the 8 fF side of the off refresh switch and the 8 fF channel of
+    # its 5 um dummy, which is on while PRE is low.
     # The reset switches put the off MRF and MRC sides and the on MRD and MRCD channels of 5 um on IN.
     parts = csa.input_capacitance(data, csa.DESIGN, sizes, levels, 2)
     cc = 1.5e-15 * 100 + 2 * 40e-18 * 20
     side, whole = 8e-15, 16e-15
-    hand = (150e-15 + 120e-15 + formulas.series(cc, 128e-15) + 0.3e-15 * 8000 + side * 10 + 0.4e-15 * 8000
+    hand = (150e-15 + 120e-15 + formulas.series(cc, 136e-15) + 0.3e-15 * 8000 + side * 10 + 0.4e-15 * 8000
             + 2 * side + (side + whole / 2 + side + whole / 2))
-    assert parts["injection"] == pytest.approx(2 * side)
-    assert parts["reset_switches"] == pytest.approx(2 * side + whole, rel=1e-6)
-    assert parts["total"] == pytest.approx(hand, rel=1e-6)
+    assert parts["injection"] == pytest.approx(2 * side, abs=0)
+    assert parts["coupled"] == pytest.approx(formulas.series(cc, 136e-15), rel=1e-9, abs=0)
+    assert parts["reset_switches"] == pytest.approx(2 * side + whole, rel=1e-6, abs=0)
+    assert parts["total"] == pytest.approx(hand, rel=1e-6, abs=0)
 
     # Put the on MRF's channel on IN during reset, and both sides of the off MRD
     reset = csa.input_capacitance(data, csa.DESIGN, sizes, levels, 2, reset=True)
@@ -284,19 +299,21 @@ def test_out_capacitance_and_loop(fixed_cox):
     sizes = synthetic_sizes()
     levels = csa.corner_levels(data, csa.DESIGN, sizes)
 
-    # Each 100 um diode holds 130 fF, in series with 16 fF on OUTS and 8 fF on OUTSC while they float
+    # Short both diodes by their clamps outside reset
+    # OUT then holds the 16 fF channels of both 10 um clamps and the 8 fF OUTS or OUTSC sides of the off MRF,
+    # MKSW and MRC, beside the off sides of SG2 to SG4 and of the sink switch.
     parts = csa.out_capacitance(data, csa.DESIGN, sizes, levels, 0)
-    assert parts["depletion"] == pytest.approx(4e-15 * 2000)
-    assert parts["diode_gate"] == pytest.approx(formulas.series(130e-15, 16e-15) + formulas.series(130e-15, 8e-15))
-    assert parts["switches"] == pytest.approx((8 + 16 + 80 + 8) * 1e-15, rel=1e-6)
-    assert parts["drains"] == pytest.approx(60e-15)
+    assert parts["depletion"] == pytest.approx(4e-15 * 2000, abs=0)
+    assert parts["diode_gate"] == 0.0
+    assert parts["switches"] == pytest.approx((8 + 16 + 80 + 8 + 2 * 16 + 3 * 8) * 1e-15, rel=1e-6, abs=0)
+    assert parts["drains"] == pytest.approx(60e-15, abs=0)
     assert parts["p4"] == 0.0
-    assert parts["total"] == pytest.approx(sum(v for k, v in parts.items() if k != "total"))
+    assert parts["total"] == pytest.approx(sum(v for k, v in parts.items() if k != "total"), abs=0)
 
-    # Tie OUTS to IN during reset, with the sink switch on
+    # Tie OUTS to IN during reset, with the sink switch on, MSF off and MSC still on
     reset = csa.out_capacitance(data, csa.DESIGN, sizes, levels, 0, reset=True)
-    assert reset["diode_gate"] == pytest.approx(130e-15 + formulas.series(130e-15, 8e-15))
-    assert reset["switches"] == pytest.approx((8 + 16 + 80 + 16) * 1e-15, rel=1e-6)
+    assert reset["diode_gate"] == pytest.approx(130e-15, abs=0)
+    assert reset["switches"] == pytest.approx((8 + 16 + 80 + 16 + 16 + 8 + 8) * 1e-15, rel=1e-6, abs=0)
 
     # Add a P4 capacitor only to the reset load of modes 0 to 2
     assert csa.out_capacitance(data, csa.DESIGN, sizes, levels, 0, reset=True, p4=1e-12)["p4"] == 1e-12
@@ -337,19 +354,25 @@ def test_switches_derived_for_their_drop(fixed_cox):
 
 
 def test_cascode_levels_from_the_bias_stacks(fixed_cox):
-    # 2.5 uA in 6 of 100 um gives sqrt(0.4167) V, and in the whole 10/1 um stack device sqrt(0.025) V
+    # 1.25 uA in 5.71 of 100 um gives sqrt(1.25/5.71) V in MB9 and again in MB4
     data = synthetic_data()
     sizes = synthetic_sizes()
     levels = csa.corner_levels(data, csa.DESIGN, sizes)
     coupled = csa.gate_point(data, "coupled", 100.0, 35e-6)
     result = csa.cascode_levels(data, csa.DESIGN, sizes, levels, coupled)
-    drop = math.sqrt(2.5e-6 / 6e-6) + math.sqrt(0.025)
-    assert result["pcascode_drop"] == pytest.approx(drop, rel=1e-3)
-    assert result["pcascode_gate"] == pytest.approx(3.3 - drop, rel=1e-3)
-    assert result["input_vsd"] == pytest.approx(drop - math.sqrt(0.35), rel=1e-3)
+    drop = 2 * math.sqrt(1.25 / 5.71)
+    assert result["pcascode_drop"] == pytest.approx(drop, rel=1e-3, abs=0)
+    assert result["pcascode_gate"] == pytest.approx(3.3 - drop, rel=1e-3, abs=0)
+    assert result["input_vsd"] == pytest.approx(drop - math.sqrt(0.35), rel=1e-3, abs=0)
 
-    # The 100 um replica and the 4/1 um stack at 2.5 uA each
-    assert result["ncascode_gate"] == pytest.approx(2 * math.sqrt(0.025), rel=1e-3)
+    # MB11 with 7.14 of 100 um and MB6 with 2 of the 4 um stack at 1.25 uA, MB7 with 100 um at 2.5 uA
+    assert result["ncascode_gate"] == pytest.approx(math.sqrt(1.25 / 7.14) + math.sqrt(0.025), rel=1e-3, abs=0)
+    assert result["replica"] == pytest.approx(math.sqrt(0.0125), rel=1e-3, abs=0)
+
+    # MB13 under VDD and MB14 with 64 of the 10 um stack, then MB17 with 8 and MB18 with 2 of 100 um
+    assert result["source_cascode_gate"] == pytest.approx(3.3 - math.sqrt(1.25 / 5.71) - math.sqrt(1.25 / 640),
+                                                         rel=1e-3, abs=0)
+    assert result["sink_cascode_gate"] == pytest.approx(math.sqrt(1.25 / 8) + math.sqrt(1.25 / 2), rel=1e-3, abs=0)
 
     # MN1 0.3 V above its rest sinks 79.5 uA, so MN2 needs 0.892 V plus 0.1 V of vdsat and 0.1 V of margin
     assert result["sink_peak"] == pytest.approx(1e-4 * (math.sqrt(0.35) + 0.3) ** 2, rel=1e-3)
@@ -357,33 +380,36 @@ def test_cascode_levels_from_the_bias_stacks(fixed_cox):
 
 
 def test_ik_mismatch_of_the_four_devices():
-    # All four run at 41.67 uA per 100 um, gm/Id = 2/0.6455 = 3.098 /V on the square law
-    # MKS 0.0341, MB3 0.0929, MKN 0.0453 and MB2 0.1390 uA, 0.1765 uA together
+    # All four run at 15.625 uA per 100 um, gm/Id = 2/0.3953 = 5.060 /V on the square law
+    # MKS 0.0337, MB3 0.0897, MKN 0.0448 and MB2 0.1361 uA, 0.1724 uA together
     data = synthetic_data()
     mismatch = {("pmos", "delvto"): 0.0045, ("pmos", "factuo"): 0.004, ("nmos", "delvto"): 0.007,
                 ("nmos", "factuo"): 0.005, ("pmos", "dw"): 3e-9, ("pmos", "dl"): 3e-9, ("nmos", "dw"): 3e-9,
                 ("nmos", "dl"): 3e-9}
     sigma, parts = csa.ik_mismatch(data, csa.DESIGN, csa.pinned_sizes(), mismatch)
-    assert parts["MKS"] == pytest.approx(0.0341e-6, rel=2e-3)
-    assert parts["MB3"] == pytest.approx(0.0929e-6, rel=2e-3)
-    assert parts["MKN"] == pytest.approx(0.0453e-6, rel=2e-3)
-    assert parts["MB2"] == pytest.approx(0.1390e-6, rel=2e-3)
-    assert sigma == pytest.approx(0.1765e-6, rel=2e-3)
+    assert parts["MKS"] == pytest.approx(0.0337e-6, rel=2e-3, abs=0)
+    assert parts["MB3"] == pytest.approx(0.0897e-6, rel=2e-3, abs=0)
+    assert parts["MKN"] == pytest.approx(0.0448e-6, rel=2e-3, abs=0)
+    assert parts["MB2"] == pytest.approx(0.1361e-6, rel=2e-3, abs=0)
+    assert sigma == pytest.approx(0.1724e-6, rel=2e-3, abs=0)
 
-    # Scale the four areas by 0.1765/0.2 to meet the budget
+    # Scale the four areas by 0.1724/0.2 to meet the budget
     result = derive.derive_units({"typ": data}, csa.DESIGN, csa.pinned_sizes(), mismatch)
-    assert result["scale"] ** 2 == pytest.approx(0.1765 / 0.2, rel=2e-3)
+    assert result["scale"] ** 2 == pytest.approx(0.1724 / 0.2, rel=2e-3)
     assert result["ik_ratio"] == pytest.approx(12.0)
 
 
 def test_ik_headroom_with_saturated_cascodes(fixed_cox):
-    # MKSC at 30 uA in 100 um sits sqrt(0.3) V above vcp, its 10 um switch drops 30 mV at 1 kohm
+    # MKSC at 30 uA in 100 um sits sqrt(0.3) V above vckp, its 10 um switch drops 30 mV at 1 kohm
     data = synthetic_data()
     sizes = synthetic_sizes()
     levels = csa.corner_levels(data, csa.DESIGN, sizes)
     cascodes = csa.cascode_levels(data, csa.DESIGN, sizes, levels, csa.gate_point(data, "coupled", 100.0, 35e-6))
     room = csa.ik_headroom(data, csa.DESIGN, sizes, levels, cascodes)
-    source = cascodes["pcascode_gate"] + math.sqrt(0.3)
+    source = cascodes["source_cascode_gate"] + math.sqrt(0.3)
+    sink = cascodes["sink_cascode_gate"] - math.sqrt(0.3)
+    assert room["sink_node"] == pytest.approx(sink, rel=1e-3)
+    assert room["mkn"] == pytest.approx(sink - 0.1, rel=1e-3)
     assert room["mksc"] == pytest.approx(source - (levels.inp + 0.03) - 0.1, rel=1e-3)
     assert room["mks"] == pytest.approx(3.3 - source - 0.1, rel=1e-3)
     assert room["gm_id"][0] == pytest.approx(2 / math.sqrt(0.3), rel=1e-3)
@@ -467,6 +493,10 @@ def test_design_bench_draws_the_reference_fingers():
     assert bench.input == Device("pmos", 160.0, 0.6, 1)
     assert bench.coupled == Device("nmos", 200.0, 0.6, 14)
     assert bench.varactor == Device("pmos", 800.0, 3.0, 1)
+    assert bench.pmirror == Device("pmos", 192.0, 4.0, 12)
+    assert bench.nmirror == Device("nmos", 192.0, 4.0, 12)
+    assert bench.pstack == Device("pmos", 32.0, 1.0, 1)
+    assert bench.nstack == Device("nmos", 2.0, 1.0, 1)
     assert bench.pmirror_drop == pytest.approx(0.67)
 
 
@@ -500,71 +530,85 @@ MPB y b vdd vdd sg13_hv_pmos w=2u l=0.4u
 .ends
 
 .subckt csa in out m0 m1 rst rstb rstc pre inj en50 en500 ibias vdd vss
-* decoder and drivers
-XNOR1 m0 m1 t1b vdd vss nor2
-XINV1 t1b t1 vdd vss inv
-XINV2 m1 t2b vdd vss inv
-XINV3 t2b t2 vdd vss inv
-XNAND1 m0 m1 t3b vdd vss nand2
-XINV4 t3b t3 vdd vss inv
-XINV5 rstc rstcb vdd vss inv
-XINV6 en50 en50b vdd vss inv
-XINV7 en500 en500b vdd vss inv
-* bias from ibias
-MB1 ibias ibias vss vss sg13_hv_nmos w=6u l=4u
-MB2 vcp ibias vss vss sg13_hv_nmos w=6u l=4u
-MB3 pbias pbias vdd vdd sg13_hv_pmos w=6u l=4u
-MB4 vcp vcp pbias pbias sg13_hv_pmos w=10u l=1u
-MB5 vcn pbias vdd vdd sg13_hv_pmos w=6u l=4u
-MB6 vcn vcn vrefn vss sg13_hv_nmos w=4u l=1u
-MB7 vrefn vrefn vss vss sg13_hv_nmos w=14.29u l=0.6u
-* input branch
+MB1C ibias ibias nbias vss sg13_hv_nmos w=4u l=0.6u
+MB1 nbias nbias vss vss sg13_hv_nmos w=16u l=4u
+CIB nbias vss cap_cmim w=81.65u l=81.65u
+CIK ibias vss cap_cmim w=18.26u l=18.26u
+MB3 pb1 pbias vdd vdd sg13_hv_pmos w=16u l=4u
+MB3C pbias vckp pb1 vdd sg13_hv_pmos w=10.67u l=0.6u
+MB2C pbias ibias ib2 vss sg13_hv_nmos w=4u l=0.6u
+MB2 ib2 nbias vss vss sg13_hv_nmos w=16u l=4u
+CPB pbias vdd cap_cmim w=36.51u l=36.51u
+MB9 cpx cpx vdd vdd sg13_hv_pmos w=5.71u l=0.6u
+MB4 vcpd vcpd cpx vdd sg13_hv_pmos w=5.71u l=0.6u
+MB8 vcpd nbias vss vss sg13_hv_nmos w=8u l=4u
+RCP vcpd vcp vss rppd w=0.5u l=40u b=0
+CCP vcp vdd cap_cmim w=36.51u l=36.51u
+MB10 vcnd pbias vdd vdd sg13_hv_pmos w=8u l=4u
+MB6 vcnd vcnd cnx vss sg13_hv_nmos w=2u l=1u
+MB11 cnx cnx vss vss sg13_hv_nmos w=7.14u l=0.6u
+RCN vcnd vcn vss rppd w=0.5u l=40u b=0
+CCN vcn vss cap_cmim w=51.64u l=51.64u
+MB13 ckx ckx vdd vdd sg13_hv_pmos w=2.86u l=0.6u
+MB14 vckp vckp ckx ckx sg13_hv_pmos w=32u l=1u
+MB12 vckp nbias vss vss sg13_hv_nmos w=4u l=4u
+CCK vckp vdd cap_cmim w=18.26u l=18.26u
+MB5 vrefn pbias vdd vdd sg13_hv_pmos w=8u l=4u
+MB7 vrefn vrefn vss vss sg13_hv_nmos w=8u l=0.6u
+CVR vrefn vss cap_cmim w=57.74u l=57.74u
 MP1 np in vdd vdd sg13_hv_pmos w=160u l=0.6u
 MP2 out vcp np vdd sg13_hv_pmos w=80u l=0.6u
 MN2 out vcn nn vss sg13_hv_nmos w=100u l=0.6u
 MN1 nn gn vss vss sg13_hv_nmos w=200u l=0.6u ng=14
 CC in gn cap_cmim w=24.5u l=24.5u
-MPRE gn pre vrefn vss sg13_hv_nmos w=4u l=0.45u
-* feedback bank and mode switches
+MPRE gn pre vrefn vss sg13_hv_nmos w=8u l=0.45u
+MPRED gn preb gn vss sg13_hv_nmos w=3.5u l=0.45u
 MV1 in out in vdd sg13_hv_pmos w=150u l=3u
 MV2 in b2 in vdd sg13_hv_pmos w=133u l=3u
-MV3 in b3 in vdd sg13_hv_pmos w=267u l=3u
-MV4 d4 b4 d4 vdd sg13_hv_pmos w=800u l=3u
-MSG2 b2 t1 out vss sg13_hv_nmos w=10u l=0.45u
-MSG3 b3 t2 out vss sg13_hv_nmos w=10u l=0.45u
-MSG4 b4 t3 out vss sg13_hv_nmos w=30u l=0.45u
 MHG2 b2 t1 vdd vdd sg13_hv_pmos w=1u l=0.4u
+MSG2 b2 t1 out vss sg13_hv_nmos w=10u l=0.45u
+MV3 in b3 in vdd sg13_hv_pmos w=267u l=3u
 MHG3 b3 t2 vdd vdd sg13_hv_pmos w=1u l=0.4u
+MSG3 b3 t2 out vss sg13_hv_nmos w=10u l=0.45u
+MV4 d4 b4 d4 vdd sg13_hv_pmos w=800u l=3u
 MHG4 b4 t3 vdd vdd sg13_hv_pmos w=1u l=0.4u
-MSD4 d4 t3b in vdd sg13_hv_pmos w=60u l=0.4u
+MSG4 b4 t3 out vss sg13_hv_nmos w=30u l=0.45u
 MHD4 d4 t3 vdd vdd sg13_hv_pmos w=1u l=0.4u
-* fine reset
+MSD4 d4 t3b in vdd sg13_hv_pmos w=60u l=0.4u
+MRD in rst in vdd sg13_hv_pmos w=2.5u l=0.45u
 MRF in rstb outs vdd sg13_hv_pmos w=3u l=0.45u
-MRD in rst in vdd sg13_hv_pmos w=4.5u l=0.45u
 MDF out out outs outs sg13_hv_pmos w=120u l=0.6u
-* coarse reset
-MRC in rstcb outsc vdd sg13_hv_pmos w=32u l=0.45u
-MRCD in rstc in vdd sg13_hv_pmos w=16u l=0.45u
-MDC out out outsc outsc sg13_hv_pmos w=720u l=0.6u
-* IK source into outs during reset
-MKS ks1 pbias vdd vdd sg13_hv_pmos w=72u l=4u
-MKSC ks2 vcp ks1 vdd sg13_hv_pmos w=24u l=0.6u
-MKSW outs rstb ks2 vdd sg13_hv_pmos w=4u l=0.4u
-* IK sink out of out during reset
-MKN kn1 ibias vss vss sg13_hv_nmos w=72u l=4u
-MKNC kn2 vcn kn1 vss sg13_hv_nmos w=24u l=0.6u
-MKNW out rst kn2 vss sg13_hv_nmos w=4u l=0.45u
-* injection capacitors
-C50 top50 bot50 cap_cmim w=5.77u l=5.77u
-MEN50 top50 en50b in vdd sg13_hv_pmos w=2u l=0.4u
+MSF outs rst out vdd sg13_hv_pmos w=2u l=0.45u
+MRCD in rstc in vdd sg13_hv_pmos w=8u l=0.45u
+MRC in rstcb outsc vdd sg13_hv_pmos w=16u l=0.45u
+MDC out out outsc outsc sg13_hv_pmos w=360u l=0.6u
+MSC outsc rstc out vdd sg13_hv_pmos w=4u l=0.45u
+MKS ks1 pbias vdd vdd sg13_hv_pmos w=192u l=4u ng=12
+MKSC ks2 vckp ks1 vdd sg13_hv_pmos w=128u l=0.6u
+MKSW outs rstb ks2 vdd sg13_hv_pmos w=16u l=0.4u
+MKNW out rst kn2 vss sg13_hv_nmos w=8u l=0.45u
+MKNC kn2 ibias kn1 vss sg13_hv_nmos w=48u l=0.6u
+MKN kn1 nbias vss vss sg13_hv_nmos w=192u l=4u ng=12
 MHT50 top50 en50 vdd vdd sg13_hv_pmos w=1u l=0.4u
-MBI50 bot50 en50 inj vss sg13_hv_nmos w=2u l=0.45u
+C50 top50 bot50 cap_cmim w=5.77u l=5.77u
 MBS50 bot50 en50b vss vss sg13_hv_nmos w=1u l=0.45u
-C500 top500 bot500 cap_cmim w=18.26u l=18.26u
-MEN500 top500 en500b in vdd sg13_hv_pmos w=4u l=0.4u
+MEN50 top50 en50b in vdd sg13_hv_pmos w=2u l=0.4u
+MBI50 bot50 en50 inj vss sg13_hv_nmos w=2u l=0.45u
 MHT500 top500 en500 vdd vdd sg13_hv_pmos w=1u l=0.4u
-MBI500 bot500 en500 inj vss sg13_hv_nmos w=4u l=0.45u
+C500 top500 bot500 cap_cmim w=18.26u l=18.26u
 MBS500 bot500 en500b vss vss sg13_hv_nmos w=1u l=0.45u
+MEN500 top500 en500b in vdd sg13_hv_pmos w=4u l=0.4u
+MBI500 bot500 en500 inj vss sg13_hv_nmos w=4u l=0.45u
+XINV8 pre preb vdd vss inv
+XNOR1 m0 m1 t1b vdd vss nor2
+XINV1 t1b t1 vdd vss inv
+XNAND1 m0 m1 t3b vdd vss nand2
+XINV4 t3b t3 vdd vss inv
+XINV2 m1 t2b vdd vss inv
+XINV3 t2b t2 vdd vss inv
+XINV5 rstc rstcb vdd vss inv
+XINV6 en50 en50b vdd vss inv
+XINV7 en500 en500b vdd vss inv
 .ends
 """
 
@@ -586,7 +630,7 @@ def reference_devices():
         if words[0].startswith("X"):
             devices_by_name[words[0]] = {"gate": words[-1]}
             continue
-        model = words[3] if words[0].startswith("C") else words[5]
+        model = [word for word in words if "=" not in word][-1]
         entry = {"model": model, "w": float(values["w"].rstrip("u")), "l": float(values["l"].rstrip("u"))}
         if "ng" in values:
             entry["ng"] = int(values["ng"])
@@ -600,7 +644,7 @@ def reference_devices():
 def test_device_table_holds_every_reference_device():
     devices_by_name, gates = reference_devices()
     table = csa.device_table()
-    assert len(devices_by_name) == 56
+    assert len(devices_by_name) == 79
     for name, entry in devices_by_name.items():
         assert table.get(name) == entry, name
     assert table["gate"] == gates
@@ -639,11 +683,11 @@ def test_failed_run_raises_with_the_log(tmp_path):
 PLAN = Bench(
     input=Device("pmos", 160.0, 0.6, 16), coupled=Device("nmos", 200.0, 0.6, 14),
     pcascode=Device("pmos", 80.0, 0.6, 1), ncascode=Device("nmos", 100.0, 0.6, 1),
-    diode=Device("pmos", 120.0, 0.6, 1), pmirror=Device("pmos", 72.0, 4.0, 1),
-    nmirror=Device("nmos", 72.0, 4.0, 1), pswitch=Device("pmos", 10.0, 0.4, 1),
+    diode=Device("pmos", 120.0, 0.6, 1), pmirror=Device("pmos", 192.0, 4.0, 12),
+    nmirror=Device("nmos", 192.0, 4.0, 12), pswitch=Device("pmos", 10.0, 0.4, 1),
     nswitch=Device("nmos", 10.0, 0.45, 1), preset=Device("pmos", 10.0, 0.45, 1),
-    varactor=Device("pmos", 105.0, 3.0, 6), pstack=Device("pmos", 10.0, 1.0, 1),
-    nstack=Device("nmos", 4.0, 1.0, 1), input_vsd=0.7, coupled_vds=0.65, replica_level=0.62,
+    varactor=Device("pmos", 105.0, 3.0, 6), pstack=Device("pmos", 64.0, 1.0, 1),
+    nstack=Device("nmos", 2.0, 1.0, 1), input_vsd=0.7, coupled_vds=0.65, replica_level=0.62,
     noise=NoiseBias(35e-6, 0.67, 0.62, 10e6))
 
 
@@ -713,14 +757,30 @@ def test_switch_on_resistance_is_below_the_diode(typ_run):
 
 
 def test_pmos_cascode_gate_at_typ(typ_run):
-    # MB3 6/4 and MB4 10/1 at 2.5 uA put vcp about 1.74 V below VDD
-    unit = csa.gate_point(typ_run, "pmirror", 6.0, 2.5e-6, length=4.0)
-    stack = csa.gate_point(typ_run, "pstack", 10.0, 2.5e-6, length=1.0)
-    assert unit["v"] + stack["v"] == pytest.approx(1.74, abs=0.03)
+    # MB9 sits at MP1's own Vsg, 5.71 um at 1.25 uA against 160 um at 35 uA
+    replica = csa.gate_point(typ_run, "input", 5.71, 1.25e-6, length=0.6)
+    assert replica["v"] == pytest.approx(csa.gate_point(typ_run, "input", 160.0, 35e-6)["v"], abs=1e-3)
 
-    # The replica sits at MN1's own Vgs, one finger at a fourteenth of its current
+    # MB4 has its well on VDD, so the body effect lifts its Vsg well above the replica's
+    stack = csa.gate_point(typ_run, "pcascode", 5.71, 1.25e-6, length=0.6)
+    assert 0.15 < stack["v"] - replica["v"] < 0.45
+
+    # Together they put vcp about 1.64 V below VDD
+    assert replica["v"] + stack["v"] == pytest.approx(1.64, abs=0.03)
+
+    # MB7 and MB11 sit at MN1's own Vgs, one finger at a fourteenth of its current and 7.14 um at 1.25 uA
     replica = csa.gate_point(typ_run, "coupled", 200.0 / 14, 2.5e-6, length=0.6)
     assert replica["v"] == pytest.approx(csa.gate_point(typ_run, "coupled", 200.0, 35e-6)["v"], abs=1e-6)
+    replica = csa.gate_point(typ_run, "coupled", 7.14, 1.25e-6, length=0.6)
+    assert replica["v"] == pytest.approx(csa.gate_point(typ_run, "coupled", 200.0, 35e-6)["v"], abs=1e-3)
+
+
+def test_sink_cascode_holds_mkn_at_its_own_gate_level(typ_run):
+    # MB1C runs at the density of MKNC, so MKN's drain sits at the Vgs of MB1 and of MKN itself
+    vckn = (csa.gate_point(typ_run, "nmirror", 16.0, 2.5e-6, length=4.0)["v"]
+            + csa.gate_point(typ_run, "ncascode", 4.0, 2.5e-6, length=0.6)["v"])
+    drain = vckn - csa.gate_point(typ_run, "ncascode", 48.0, 30e-6, length=0.6)["v"]
+    assert drain == pytest.approx(csa.gate_point(typ_run, "nmirror", 192.0, 30e-6, length=4.0)["v"], abs=1e-3)
 
 
 def test_sweep_length_must_match(typ_run):
@@ -739,13 +799,16 @@ def test_picked_table_at_typ(typ_run):
     # Show every size of the design with its own derivation where it has one
     assert picks["MP1"].size == "160/0.6"
     assert picks["MN1"].size == "200/0.6 ng=14"
-    assert picks["MB7"].derived == "14.29/0.6"
+    assert picks["MB7"].derived == "7.14/0.6"
     assert picks["MRD"].derived == "1.5/0.45"
-    assert picks["MRCD"].derived == "16/0.45"
+    assert picks["MRCD"].derived == "8/0.45"
     assert picks["MP2"].derived == "160/0.6"
     assert picks["MV1"].size == "150/3"
     assert picks["CP4"].size == "none"
-    assert picks["IK boost"].derived == "70 uA"
+    assert picks["IK boost"].derived == "80 uA"
+    assert picks["MB9 MB13"].derived == "5.71/0.6"
+    assert picks["MB11"].derived == "7.14/0.6"
+    assert picks["MKS"].size == "192/4 ng=12"
     assert picks["MKSC"].derived == "-"
     assert picks["MDF"].row == "gain_ratio"
     names = " ".join(picks)

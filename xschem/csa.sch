@@ -4,85 +4,220 @@ K {}
 V {}
 S {}
 E {}
-T {Ports} -1000 -420 0 0 0.6 0.6 {}
-C {ipin.sym} -900 -320 0 0 {name=p1 lab=in sim_pinnumber=1}
-C {opin.sym} -960 -280 0 0 {name=p2 lab=out sim_pinnumber=2}
-C {ipin.sym} -900 -240 0 0 {name=p3 lab=m0 sim_pinnumber=3}
-C {ipin.sym} -900 -200 0 0 {name=p4 lab=m1 sim_pinnumber=4}
-C {ipin.sym} -900 -160 0 0 {name=p5 lab=rst sim_pinnumber=5}
-C {ipin.sym} -900 -120 0 0 {name=p6 lab=rstb sim_pinnumber=6}
-C {ipin.sym} -900 -80 0 0 {name=p7 lab=rstc sim_pinnumber=7}
-C {ipin.sym} -900 -40 0 0 {name=p8 lab=pre sim_pinnumber=8}
-C {ipin.sym} -900 0 0 0 {name=p9 lab=inj sim_pinnumber=9}
-C {ipin.sym} -900 40 0 0 {name=p10 lab=en50 sim_pinnumber=10}
-C {ipin.sym} -900 80 0 0 {name=p11 lab=en500 sim_pinnumber=11}
-C {ipin.sym} -900 120 0 0 {name=p12 lab=ibias sim_pinnumber=12}
-C {iopin.sym} -900 160 0 1 {name=p13 lab=vdd sim_pinnumber=13}
-C {iopin.sym} -900 200 0 1 {name=p14 lab=vss sim_pinnumber=14}
-T {Bias from ibias} -500 -420 0 0 0.6 0.6 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -400 160 0 0 {name=MB1 l=4u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {Ports} -2100 -420 0 0 0.6 0.6 {}
+C {ipin.sym} -2000 -320 0 0 {name=p1 lab=in sim_pinnumber=1}
+C {opin.sym} -2060 -280 0 0 {name=p2 lab=out sim_pinnumber=2}
+C {ipin.sym} -2000 -240 0 0 {name=p3 lab=m0 sim_pinnumber=3}
+C {ipin.sym} -2000 -200 0 0 {name=p4 lab=m1 sim_pinnumber=4}
+C {ipin.sym} -2000 -160 0 0 {name=p5 lab=rst sim_pinnumber=5}
+C {ipin.sym} -2000 -120 0 0 {name=p6 lab=rstb sim_pinnumber=6}
+C {ipin.sym} -2000 -80 0 0 {name=p7 lab=rstc sim_pinnumber=7}
+C {ipin.sym} -2000 -40 0 0 {name=p8 lab=pre sim_pinnumber=8}
+C {ipin.sym} -2000 0 0 0 {name=p9 lab=inj sim_pinnumber=9}
+C {ipin.sym} -2000 40 0 0 {name=p10 lab=en50 sim_pinnumber=10}
+C {ipin.sym} -2000 80 0 0 {name=p11 lab=en500 sim_pinnumber=11}
+C {ipin.sym} -2000 120 0 0 {name=p12 lab=ibias sim_pinnumber=12}
+C {iopin.sym} -2000 160 0 1 {name=p13 lab=vdd sim_pinnumber=13}
+C {iopin.sym} -2000 200 0 1 {name=p14 lab=vss sim_pinnumber=14}
+T {Bias from ibias} -1700 -420 0 0 0.6 0.6 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1600 -20 0 0 {name=MB1C l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N -1620 -20 -1660 -20 {}
+C {lab_pin.sym} -1660 -20 0 0 {name=l202 sig_type=std_logic lab=ibias}
+N -1580 -20 -1490 -20 {}
+C {lab_pin.sym} -1490 -20 0 1 {name=l203 sig_type=std_logic lab=vss}
+N -1580 -50 -1580 -90 {}
+C {lab_pin.sym} -1580 -90 1 0 {name=l204 sig_type=std_logic lab=ibias}
+N -1580 10 -1580 70 {}
+N -1580 70 -1580 130 {}
+N -1580 70 -1540 70 {}
+C {lab_pin.sym} -1540 70 0 1 {name=l205 sig_type=std_logic lab=nbias}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1600 160 0 0 {name=MB1 l=4u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N -1620 160 -1660 160 {}
+C {lab_pin.sym} -1660 160 0 0 {name=l206 sig_type=std_logic lab=nbias}
+N -1580 160 -1490 160 {}
+C {lab_pin.sym} -1490 160 0 1 {name=l207 sig_type=std_logic lab=vss}
+N -1580 190 -1580 230 {}
+C {lab_pin.sym} -1580 230 3 0 {name=l208 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -1580 400 0 0 {name=CIB model=cap_cmim w=81.65u l=81.65u m=1 spiceprefix=X}
+N -1580 370 -1580 330 {}
+C {lab_pin.sym} -1580 330 1 0 {name=l209 sig_type=std_logic lab=nbias}
+N -1580 430 -1580 470 {}
+C {lab_pin.sym} -1580 470 3 0 {name=l210 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -1480 400 0 0 {name=CIK model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
+N -1480 370 -1480 330 {}
+C {lab_pin.sym} -1480 330 1 0 {name=l211 sig_type=std_logic lab=ibias}
+N -1480 430 -1480 470 {}
+C {lab_pin.sym} -1480 470 3 0 {name=l212 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1300 -200 0 0 {name=MB3 l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N -1320 -200 -1360 -200 {}
+C {lab_pin.sym} -1360 -200 0 0 {name=l213 sig_type=std_logic lab=pbias}
+N -1280 -200 -1190 -200 {}
+C {lab_pin.sym} -1190 -200 0 1 {name=l214 sig_type=std_logic lab=vdd}
+N -1280 -230 -1280 -270 {}
+C {lab_pin.sym} -1280 -270 1 0 {name=l215 sig_type=std_logic lab=vdd}
+N -1280 -170 -1280 -110 {}
+N -1280 -110 -1280 -50 {}
+N -1280 -110 -1240 -110 {}
+C {lab_pin.sym} -1240 -110 0 1 {name=l216 sig_type=std_logic lab=pb1}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1300 -20 0 0 {name=MB3C l=0.6u w=10.67u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N -1320 -20 -1360 -20 {}
+C {lab_pin.sym} -1360 -20 0 0 {name=l217 sig_type=std_logic lab=vckp}
+N -1280 -20 -1190 -20 {}
+C {lab_pin.sym} -1190 -20 0 1 {name=l218 sig_type=std_logic lab=vdd}
+N -1280 10 -1280 70 {}
+N -1280 70 -1280 130 {}
+N -1280 70 -1240 70 {}
+C {lab_pin.sym} -1240 70 0 1 {name=l219 sig_type=std_logic lab=pbias}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1300 160 0 0 {name=MB2C l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N -1320 160 -1360 160 {}
+C {lab_pin.sym} -1360 160 0 0 {name=l220 sig_type=std_logic lab=ibias}
+N -1280 160 -1190 160 {}
+C {lab_pin.sym} -1190 160 0 1 {name=l221 sig_type=std_logic lab=vss}
+N -1280 190 -1280 250 {}
+N -1280 250 -1280 310 {}
+N -1280 250 -1240 250 {}
+C {lab_pin.sym} -1240 250 0 1 {name=l222 sig_type=std_logic lab=ib2}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1300 340 0 0 {name=MB2 l=4u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N -1320 340 -1360 340 {}
+C {lab_pin.sym} -1360 340 0 0 {name=l223 sig_type=std_logic lab=nbias}
+N -1280 340 -1190 340 {}
+C {lab_pin.sym} -1190 340 0 1 {name=l224 sig_type=std_logic lab=vss}
+N -1280 370 -1280 410 {}
+C {lab_pin.sym} -1280 410 3 0 {name=l225 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -1280 580 0 0 {name=CPB model=cap_cmim w=36.51u l=36.51u m=1 spiceprefix=X}
+N -1280 550 -1280 510 {}
+C {lab_pin.sym} -1280 510 1 0 {name=l226 sig_type=std_logic lab=pbias}
+N -1280 610 -1280 650 {}
+C {lab_pin.sym} -1280 650 3 0 {name=l227 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1000 -200 0 0 {name=MB9 l=0.6u w=5.71u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N -1020 -200 -1060 -200 {}
+C {lab_pin.sym} -1060 -200 0 0 {name=l228 sig_type=std_logic lab=cpx}
+N -980 -200 -890 -200 {}
+C {lab_pin.sym} -890 -200 0 1 {name=l229 sig_type=std_logic lab=vdd}
+N -980 -230 -980 -270 {}
+C {lab_pin.sym} -980 -270 1 0 {name=l230 sig_type=std_logic lab=vdd}
+N -980 -170 -980 -110 {}
+N -980 -110 -980 -50 {}
+N -980 -110 -940 -110 {}
+C {lab_pin.sym} -940 -110 0 1 {name=l231 sig_type=std_logic lab=cpx}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1000 -20 0 0 {name=MB4 l=0.6u w=5.71u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N -1020 -20 -1060 -20 {}
+C {lab_pin.sym} -1060 -20 0 0 {name=l232 sig_type=std_logic lab=vcpd}
+N -980 -20 -890 -20 {}
+C {lab_pin.sym} -890 -20 0 1 {name=l233 sig_type=std_logic lab=vdd}
+N -980 10 -980 70 {}
+N -980 70 -980 130 {}
+N -980 70 -940 70 {}
+C {lab_pin.sym} -940 70 0 1 {name=l234 sig_type=std_logic lab=vcpd}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1000 160 0 0 {name=MB8 l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N -1020 160 -1060 160 {}
+C {lab_pin.sym} -1060 160 0 0 {name=l235 sig_type=std_logic lab=nbias}
+N -980 160 -890 160 {}
+C {lab_pin.sym} -890 160 0 1 {name=l236 sig_type=std_logic lab=vss}
+N -980 190 -980 230 {}
+C {lab_pin.sym} -980 230 3 0 {name=l237 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} -980 400 0 0 {name=RCP model=rppd w=0.5u l=40u m=1 b=0 body=vss spiceprefix=X}
+N -980 370 -980 330 {}
+C {lab_pin.sym} -980 330 1 0 {name=l238 sig_type=std_logic lab=vcpd}
+N -980 430 -980 470 {}
+C {lab_pin.sym} -980 470 3 0 {name=l239 sig_type=std_logic lab=vcp}
+C {sg13g2_pr/cap_cmim.sym} -880 400 0 0 {name=CCP model=cap_cmim w=36.51u l=36.51u m=1 spiceprefix=X}
+N -880 370 -880 330 {}
+C {lab_pin.sym} -880 330 1 0 {name=l240 sig_type=std_logic lab=vcp}
+N -880 430 -880 470 {}
+C {lab_pin.sym} -880 470 3 0 {name=l241 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} -700 -200 0 0 {name=MB10 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N -720 -200 -760 -200 {}
+C {lab_pin.sym} -760 -200 0 0 {name=l242 sig_type=std_logic lab=pbias}
+N -680 -200 -590 -200 {}
+C {lab_pin.sym} -590 -200 0 1 {name=l243 sig_type=std_logic lab=vdd}
+N -680 -230 -680 -270 {}
+C {lab_pin.sym} -680 -270 1 0 {name=l244 sig_type=std_logic lab=vdd}
+N -680 -170 -680 -110 {}
+N -680 -110 -680 -50 {}
+N -680 -110 -640 -110 {}
+C {lab_pin.sym} -640 -110 0 1 {name=l245 sig_type=std_logic lab=vcnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} -700 -20 0 0 {name=MB6 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N -720 -20 -760 -20 {}
+C {lab_pin.sym} -760 -20 0 0 {name=l246 sig_type=std_logic lab=vcnd}
+N -680 -20 -590 -20 {}
+C {lab_pin.sym} -590 -20 0 1 {name=l247 sig_type=std_logic lab=vss}
+N -680 10 -680 70 {}
+N -680 70 -680 130 {}
+N -680 70 -640 70 {}
+C {lab_pin.sym} -640 70 0 1 {name=l248 sig_type=std_logic lab=cnx}
+C {sg13g2_pr/sg13_hv_nmos.sym} -700 160 0 0 {name=MB11 l=0.6u w=7.14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N -720 160 -760 160 {}
+C {lab_pin.sym} -760 160 0 0 {name=l249 sig_type=std_logic lab=cnx}
+N -680 160 -590 160 {}
+C {lab_pin.sym} -590 160 0 1 {name=l250 sig_type=std_logic lab=vss}
+N -680 190 -680 230 {}
+C {lab_pin.sym} -680 230 3 0 {name=l251 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} -680 400 0 0 {name=RCN model=rppd w=0.5u l=40u m=1 b=0 body=vss spiceprefix=X}
+N -680 370 -680 330 {}
+C {lab_pin.sym} -680 330 1 0 {name=l252 sig_type=std_logic lab=vcnd}
+N -680 430 -680 470 {}
+C {lab_pin.sym} -680 470 3 0 {name=l253 sig_type=std_logic lab=vcn}
+C {sg13g2_pr/cap_cmim.sym} -580 400 0 0 {name=CCN model=cap_cmim w=51.64u l=51.64u m=1 spiceprefix=X}
+N -580 370 -580 330 {}
+C {lab_pin.sym} -580 330 1 0 {name=l254 sig_type=std_logic lab=vcn}
+N -580 430 -580 470 {}
+C {lab_pin.sym} -580 470 3 0 {name=l255 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} -400 -200 0 0 {name=MB13 l=0.6u w=2.86u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N -420 -200 -460 -200 {}
+C {lab_pin.sym} -460 -200 0 0 {name=l256 sig_type=std_logic lab=ckx}
+N -380 -200 -290 -200 {}
+C {lab_pin.sym} -290 -200 0 1 {name=l257 sig_type=std_logic lab=vdd}
+N -380 -230 -380 -270 {}
+C {lab_pin.sym} -380 -270 1 0 {name=l258 sig_type=std_logic lab=vdd}
+N -380 -170 -380 -110 {}
+N -380 -110 -380 -50 {}
+N -380 -110 -340 -110 {}
+C {lab_pin.sym} -340 -110 0 1 {name=l259 sig_type=std_logic lab=ckx}
+C {sg13g2_pr/sg13_hv_pmos.sym} -400 -20 0 0 {name=MB14 l=1u w=32u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N -420 -20 -460 -20 {}
+C {lab_pin.sym} -460 -20 0 0 {name=l260 sig_type=std_logic lab=vckp}
+N -380 -20 -290 -20 {}
+C {lab_pin.sym} -290 -20 0 1 {name=l261 sig_type=std_logic lab=ckx}
+N -380 10 -380 70 {}
+N -380 70 -380 130 {}
+N -380 70 -340 70 {}
+C {lab_pin.sym} -340 70 0 1 {name=l262 sig_type=std_logic lab=vckp}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 160 0 0 {name=MB12 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N -420 160 -460 160 {}
-C {lab_pin.sym} -460 160 0 0 {name=l1 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -460 160 0 0 {name=l263 sig_type=std_logic lab=nbias}
 N -380 160 -290 160 {}
-C {lab_pin.sym} -290 160 0 1 {name=l2 sig_type=std_logic lab=vss}
-N -380 130 -380 90 {}
-C {lab_pin.sym} -380 90 1 0 {name=l3 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -290 160 0 1 {name=l264 sig_type=std_logic lab=vss}
 N -380 190 -380 230 {}
-C {lab_pin.sym} -380 230 3 0 {name=l4 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} -100 -200 0 0 {name=MB3 l=4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 230 3 0 {name=l265 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -380 400 0 0 {name=CCK model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
+N -380 370 -380 330 {}
+C {lab_pin.sym} -380 330 1 0 {name=l266 sig_type=std_logic lab=vckp}
+N -380 430 -380 470 {}
+C {lab_pin.sym} -380 470 3 0 {name=l267 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 -200 0 0 {name=MB5 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N -120 -200 -160 -200 {}
-C {lab_pin.sym} -160 -200 0 0 {name=l5 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} -160 -200 0 0 {name=l268 sig_type=std_logic lab=pbias}
 N -80 -200 10 -200 {}
-C {lab_pin.sym} 10 -200 0 1 {name=l6 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 10 -200 0 1 {name=l269 sig_type=std_logic lab=vdd}
 N -80 -230 -80 -270 {}
-C {lab_pin.sym} -80 -270 1 0 {name=l7 sig_type=std_logic lab=vdd}
-N -80 -170 -80 -110 {}
-N -80 -110 -80 -50 {}
-N -80 -110 -40 -110 {}
-C {lab_pin.sym} -40 -110 0 1 {name=l8 sig_type=std_logic lab=pbias}
-C {sg13g2_pr/sg13_hv_pmos.sym} -100 -20 0 0 {name=MB4 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N -120 -20 -160 -20 {}
-C {lab_pin.sym} -160 -20 0 0 {name=l9 sig_type=std_logic lab=vcp}
-N -80 -20 10 -20 {}
-C {lab_pin.sym} 10 -20 0 1 {name=l10 sig_type=std_logic lab=pbias}
-N -80 10 -80 70 {}
-N -80 70 -80 130 {}
-N -80 70 -40 70 {}
-C {lab_pin.sym} -40 70 0 1 {name=l11 sig_type=std_logic lab=vcp}
-C {sg13g2_pr/sg13_hv_nmos.sym} -100 160 0 0 {name=MB2 l=4u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 -270 1 0 {name=l270 sig_type=std_logic lab=vdd}
+N -80 -170 -80 -20 {}
+N -80 -20 -80 130 {}
+N -80 -20 -40 -20 {}
+C {lab_pin.sym} -40 -20 0 1 {name=l271 sig_type=std_logic lab=vrefn}
+C {sg13g2_pr/sg13_hv_nmos.sym} -100 160 0 0 {name=MB7 l=0.6u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N -120 160 -160 160 {}
-C {lab_pin.sym} -160 160 0 0 {name=l12 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -160 160 0 0 {name=l272 sig_type=std_logic lab=vrefn}
 N -80 160 10 160 {}
-C {lab_pin.sym} 10 160 0 1 {name=l13 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 10 160 0 1 {name=l273 sig_type=std_logic lab=vss}
 N -80 190 -80 230 {}
-C {lab_pin.sym} -80 230 3 0 {name=l14 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -200 0 0 {name=MB5 l=4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 180 -200 140 -200 {}
-C {lab_pin.sym} 140 -200 0 0 {name=l15 sig_type=std_logic lab=pbias}
-N 220 -200 310 -200 {}
-C {lab_pin.sym} 310 -200 0 1 {name=l16 sig_type=std_logic lab=vdd}
-N 220 -230 220 -270 {}
-C {lab_pin.sym} 220 -270 1 0 {name=l17 sig_type=std_logic lab=vdd}
-N 220 -170 220 -110 {}
-N 220 -110 220 -50 {}
-N 220 -110 260 -110 {}
-C {lab_pin.sym} 260 -110 0 1 {name=l18 sig_type=std_logic lab=vcn}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -20 0 0 {name=MB6 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 180 -20 140 -20 {}
-C {lab_pin.sym} 140 -20 0 0 {name=l19 sig_type=std_logic lab=vcn}
-N 220 -20 310 -20 {}
-C {lab_pin.sym} 310 -20 0 1 {name=l20 sig_type=std_logic lab=vss}
-N 220 10 220 70 {}
-N 220 70 220 130 {}
-N 220 70 260 70 {}
-C {lab_pin.sym} 260 70 0 1 {name=l21 sig_type=std_logic lab=vrefn}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 160 0 0 {name=MB7 l=0.6u w=14.29u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 180 160 140 160 {}
-C {lab_pin.sym} 140 160 0 0 {name=l22 sig_type=std_logic lab=vrefn}
-N 220 160 310 160 {}
-C {lab_pin.sym} 310 160 0 1 {name=l23 sig_type=std_logic lab=vss}
-N 220 190 220 230 {}
-C {lab_pin.sym} 220 230 3 0 {name=l24 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -80 230 3 0 {name=l274 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -80 400 0 0 {name=CVR model=cap_cmim w=57.74u l=57.74u m=1 spiceprefix=X}
+N -80 370 -80 330 {}
+C {lab_pin.sym} -80 330 1 0 {name=l275 sig_type=std_logic lab=vrefn}
+N -80 430 -80 470 {}
+C {lab_pin.sym} -80 470 3 0 {name=l276 sig_type=std_logic lab=vss}
 T {Input branch} 500 -420 0 0 0.6 0.6 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=MP1 l=0.6u w=160u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 580 -200 540 -200 {}
@@ -127,13 +262,22 @@ N 920 190 920 250 {}
 N 920 250 920 310 {}
 N 920 250 960 250 {}
 C {lab_pin.sym} 960 250 0 1 {name=l39 sig_type=std_logic lab=gn}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 340 0 0 {name=MPRE l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 340 0 0 {name=MPRE l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 880 340 840 340 {}
 C {lab_pin.sym} 840 340 0 0 {name=l40 sig_type=std_logic lab=pre}
 N 920 340 1010 340 {}
 C {lab_pin.sym} 1010 340 0 1 {name=l41 sig_type=std_logic lab=vss}
 N 920 370 920 410 {}
 C {lab_pin.sym} 920 410 3 0 {name=l42 sig_type=std_logic lab=vrefn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -200 0 0 {name=MPRED l=0.45u w=3.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 880 -200 840 -200 {}
+C {lab_pin.sym} 840 -200 0 0 {name=l277 sig_type=std_logic lab=preb}
+N 920 -200 1010 -200 {}
+C {lab_pin.sym} 1010 -200 0 1 {name=l278 sig_type=std_logic lab=vss}
+N 920 -230 920 -270 {}
+C {lab_pin.sym} 920 -270 1 0 {name=l279 sig_type=std_logic lab=gn}
+N 920 -170 920 -130 {}
+C {lab_pin.sym} 920 -130 3 0 {name=l280 sig_type=std_logic lab=gn}
 T {Feedback bank and mode switches} 1200 -420 0 0 0.6 0.6 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -200 0 0 {name=MV1 l=3u w=150u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1280 -200 1240 -200 {}
@@ -244,7 +388,7 @@ C {lab_pin.sym} 2520 350 1 0 {name=l86 sig_type=std_logic lab=in}
 N 2520 450 2520 490 {}
 C {lab_pin.sym} 2520 490 3 0 {name=l87 sig_type=std_logic lab=d4}
 T {Fine reset} 2900 -420 0 0 0.6 0.6 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -200 0 0 {name=MRD l=0.45u w=4.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -200 0 0 {name=MRD l=0.45u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 2980 -200 2940 -200 {}
 C {lab_pin.sym} 2940 -200 0 0 {name=l88 sig_type=std_logic lab=rst}
 N 3020 -200 3110 -200 {}
@@ -271,8 +415,17 @@ N 3020 290 3020 250 {}
 C {lab_pin.sym} 3020 250 1 0 {name=l98 sig_type=std_logic lab=outs}
 N 3020 350 3020 390 {}
 C {lab_pin.sym} 3020 390 3 0 {name=l99 sig_type=std_logic lab=out}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 580 0 0 {name=MSF l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2980 580 2940 580 {}
+C {lab_pin.sym} 2940 580 0 0 {name=l281 sig_type=std_logic lab=rst}
+N 3020 580 3110 580 {}
+C {lab_pin.sym} 3110 580 0 1 {name=l282 sig_type=std_logic lab=vdd}
+N 3020 550 3020 510 {}
+C {lab_pin.sym} 3020 510 1 0 {name=l283 sig_type=std_logic lab=out}
+N 3020 610 3020 650 {}
+C {lab_pin.sym} 3020 650 3 0 {name=l284 sig_type=std_logic lab=outs}
 T {Coarse reset} 3300 -420 0 0 0.6 0.6 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3400 -200 0 0 {name=MRCD l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 -200 0 0 {name=MRCD l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 3380 -200 3340 -200 {}
 C {lab_pin.sym} 3340 -200 0 0 {name=l100 sig_type=std_logic lab=rstc}
 N 3420 -200 3510 -200 {}
@@ -281,7 +434,7 @@ N 3420 -230 3420 -270 {}
 C {lab_pin.sym} 3420 -270 1 0 {name=l102 sig_type=std_logic lab=in}
 N 3420 -170 3420 -130 {}
 C {lab_pin.sym} 3420 -130 3 0 {name=l103 sig_type=std_logic lab=in}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3400 60 0 0 {name=MRC l=0.45u w=32u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 60 0 0 {name=MRC l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 3380 60 3340 60 {}
 C {lab_pin.sym} 3340 60 0 0 {name=l104 sig_type=std_logic lab=rstcb}
 N 3420 60 3510 60 {}
@@ -290,7 +443,7 @@ N 3420 30 3420 -10 {}
 C {lab_pin.sym} 3420 -10 1 0 {name=l106 sig_type=std_logic lab=outsc}
 N 3420 90 3420 130 {}
 C {lab_pin.sym} 3420 130 3 0 {name=l107 sig_type=std_logic lab=in}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3400 320 0 0 {name=MDC l=0.6u w=720u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 320 0 0 {name=MDC l=0.6u w=360u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 3380 320 3340 320 {}
 C {lab_pin.sym} 3340 320 0 0 {name=l108 sig_type=std_logic lab=out}
 N 3420 320 3510 320 {}
@@ -299,8 +452,17 @@ N 3420 290 3420 250 {}
 C {lab_pin.sym} 3420 250 1 0 {name=l110 sig_type=std_logic lab=outsc}
 N 3420 350 3420 390 {}
 C {lab_pin.sym} 3420 390 3 0 {name=l111 sig_type=std_logic lab=out}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 580 0 0 {name=MSC l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 3380 580 3340 580 {}
+C {lab_pin.sym} 3340 580 0 0 {name=l285 sig_type=std_logic lab=rstc}
+N 3420 580 3510 580 {}
+C {lab_pin.sym} 3510 580 0 1 {name=l286 sig_type=std_logic lab=vdd}
+N 3420 550 3420 510 {}
+C {lab_pin.sym} 3420 510 1 0 {name=l287 sig_type=std_logic lab=out}
+N 3420 610 3420 650 {}
+C {lab_pin.sym} 3420 650 3 0 {name=l288 sig_type=std_logic lab=outsc}
 T {IK source and sink during reset} 3800 -420 0 0 0.6 0.6 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3900 -200 0 0 {name=MKS l=4u w=72u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3900 -200 0 0 {name=MKS l=4u w=192u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 3880 -200 3840 -200 {}
 C {lab_pin.sym} 3840 -200 0 0 {name=l112 sig_type=std_logic lab=pbias}
 N 3920 -200 4010 -200 {}
@@ -311,23 +473,23 @@ N 3920 -170 3920 -110 {}
 N 3920 -110 3920 -50 {}
 N 3920 -110 3960 -110 {}
 C {lab_pin.sym} 3960 -110 0 1 {name=l115 sig_type=std_logic lab=ks1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3900 -20 0 0 {name=MKSC l=0.6u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3900 -20 0 0 {name=MKSC l=0.6u w=128u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 3880 -20 3840 -20 {}
-C {lab_pin.sym} 3840 -20 0 0 {name=l116 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 3840 -20 0 0 {name=l116 sig_type=std_logic lab=vckp}
 N 3920 -20 4010 -20 {}
 C {lab_pin.sym} 4010 -20 0 1 {name=l117 sig_type=std_logic lab=vdd}
 N 3920 10 3920 70 {}
 N 3920 70 3920 130 {}
 N 3920 70 3960 70 {}
 C {lab_pin.sym} 3960 70 0 1 {name=l118 sig_type=std_logic lab=ks2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3900 160 0 0 {name=MKSW l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3900 160 0 0 {name=MKSW l=0.4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 3880 160 3840 160 {}
 C {lab_pin.sym} 3840 160 0 0 {name=l119 sig_type=std_logic lab=rstb}
 N 3920 160 4010 160 {}
 C {lab_pin.sym} 4010 160 0 1 {name=l120 sig_type=std_logic lab=vdd}
 N 3920 190 3920 230 {}
 C {lab_pin.sym} 3920 230 3 0 {name=l121 sig_type=std_logic lab=outs}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4200 -200 0 0 {name=MKNW l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 -200 0 0 {name=MKNW l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 4180 -200 4140 -200 {}
 C {lab_pin.sym} 4140 -200 0 0 {name=l122 sig_type=std_logic lab=rst}
 N 4220 -200 4310 -200 {}
@@ -338,18 +500,18 @@ N 4220 -170 4220 -110 {}
 N 4220 -110 4220 -50 {}
 N 4220 -110 4260 -110 {}
 C {lab_pin.sym} 4260 -110 0 1 {name=l125 sig_type=std_logic lab=kn2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4200 -20 0 0 {name=MKNC l=0.6u w=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 -20 0 0 {name=MKNC l=0.6u w=48u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 4180 -20 4140 -20 {}
-C {lab_pin.sym} 4140 -20 0 0 {name=l126 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 4140 -20 0 0 {name=l126 sig_type=std_logic lab=ibias}
 N 4220 -20 4310 -20 {}
 C {lab_pin.sym} 4310 -20 0 1 {name=l127 sig_type=std_logic lab=vss}
 N 4220 10 4220 70 {}
 N 4220 70 4220 130 {}
 N 4220 70 4260 70 {}
 C {lab_pin.sym} 4260 70 0 1 {name=l128 sig_type=std_logic lab=kn1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4200 160 0 0 {name=MKN l=4u w=72u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 160 0 0 {name=MKN l=4u w=192u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 4180 160 4140 160 {}
-C {lab_pin.sym} 4140 160 0 0 {name=l129 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 4140 160 0 0 {name=l129 sig_type=std_logic lab=nbias}
 N 4220 160 4310 160 {}
 C {lab_pin.sym} 4310 160 0 1 {name=l130 sig_type=std_logic lab=vss}
 N 4220 190 4220 230 {}
@@ -440,6 +602,15 @@ N 280 1270 280 1250 {}
 C {lab_pin.sym} 280 1250 1 0 {name=l168 sig_type=std_logic lab=vdd}
 N 280 1330 280 1350 {}
 C {lab_pin.sym} 280 1350 3 0 {name=l169 sig_type=std_logic lab=vss}
+C {inv.sym} 580 1300 0 0 {name=XINV8}
+N 540 1300 520 1300 {}
+C {lab_pin.sym} 520 1300 0 0 {name=l289 sig_type=std_logic lab=pre}
+N 620 1300 640 1300 {}
+C {lab_pin.sym} 640 1300 0 1 {name=l290 sig_type=std_logic lab=preb}
+N 580 1270 580 1250 {}
+C {lab_pin.sym} 580 1250 1 0 {name=l291 sig_type=std_logic lab=vdd}
+N 580 1330 580 1350 {}
+C {lab_pin.sym} 580 1350 3 0 {name=l292 sig_type=std_logic lab=vss}
 T {Injection capacitors} 1200 680 0 0 0.6 0.6 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 860 0 0 {name=MHT50 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1280 860 1240 860 {}

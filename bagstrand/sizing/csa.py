@@ -53,8 +53,8 @@ DESIGN = {
     "p4": 55.6e-9,                   # s, nominal P4
     "frame_worst": 202.2e-9,         # s, frame 10% fast
     "p4_worst": 48.0e-9,             # s, shortest P4 the oscillator rows allow
-    "rstc": 24e-9,                   # s, coarse reset
-    "pre_lead": 20e-9,               # s, PRE falls this long before RST
+    "rstc": 16e-9,                   # s, coarse reset
+    "pre_lead": 44.5e-9,             # s, from PRE's fall to the release
     "white_frequency": 10e6,         # Hz, where the white noise is read
     "bank_ratio": (1, 1, 2, 6),      # V1 to V4 in the bank derivation
     "v1_before": 133.0,              # um, V1 of the first bank, kept for the mode-0 comparison
@@ -66,16 +66,38 @@ DESIGN = {
     "mp2_w": 80.0, "mp2_l": 0.6,     # PMOS cascode, gate on vcp
     "mn2_w": 100.0, "mn2_l": 0.6,    # NMOS cascode, gate on vcn
     "cc_w": 24.5, "cc_l": 24.5,      # coupling capacitor
-    "mpre_w": 4.0, "mpre_l": 0.45,   # refresh switch, gate PRE
+    "mpre_w": 8.0, "mpre_l": 0.45,   # refresh switch, gate PRE
+    "mpred_w": 3.5, "mpred_l": 0.45,  # its dummy on the coupled gate, gate PRE's complement
 
     # Bias from IBIAS
-    "mb1_w": 6.0, "mb1_l": 4.0,      # IBIAS diode, NMOS unit
-    "mb2_w": 6.0, "mb2_l": 4.0,      # NMOS unit into the vcp stack
-    "mb3_w": 6.0, "mb3_l": 4.0,      # PMOS unit diode
-    "mb4_w": 10.0, "mb4_l": 1.0,     # second diode of the vcp stack, well on its source
-    "mb5_w": 6.0, "mb5_l": 4.0,      # PMOS unit into the vcn stack
-    "mb6_w": 4.0, "mb6_l": 1.0,      # diode of vcn above the replica
-    "mb7_w": 14.29, "mb7_l": 0.6,    # replica of one MN1 finger, sets the refresh level
+    "mb1_w": 16.0, "mb1_l": 4.0,     # mirror diode nbias, NMOS unit
+    "mb1c_w": 4.0, "mb1c_l": 0.6,    # cascode diode above it, IBIAS flows in at its drain
+    "mb2_w": 16.0, "mb2_l": 4.0,     # NMOS unit into the pbias branch
+    "mb2c_w": 4.0, "mb2c_l": 0.6,    # its cascode, gate on ibias
+    "mb3_w": 16.0, "mb3_l": 4.0,     # PMOS unit of pbias
+    "mb3c_w": 10.67, "mb3c_l": 0.6,  # its cascode, gate on vckp
+    "mb5_w": 8.0, "mb5_l": 4.0,      # PMOS half unit into the refresh level
+    # MB7 is drawn wider than half an MN1 finger, because the refresh switch and its dummy leave GN about
+    # 25 mV above VREFN, which lifts the branch from the mirror's 31 uA to its 35 uA
+    "mb7_w": 8.0, "mb7_l": 0.6,      # refresh level vrefn
+    "mb8_w": 8.0, "mb8_l": 4.0,      # NMOS half unit into the vcp stack
+    "mb9_w": 5.71, "mb9_l": 0.6,     # replica of MP1 at its current density
+    "mb4_w": 5.71, "mb4_l": 0.6,     # second diode of the vcp stack, well on VDD
+    "mb10_w": 8.0, "mb10_l": 4.0,    # PMOS half unit into the vcn stack
+    "mb11_w": 7.14, "mb11_l": 0.6,   # replica of MN1 at its current density
+    "mb6_w": 2.0, "mb6_l": 1.0,      # diode of vcn above that replica
+    "mb12_w": 4.0, "mb12_l": 4.0,    # NMOS quarter unit into the vckp stack
+    "mb13_w": 2.86, "mb13_l": 0.6,   # replica of MP1 under vckp
+    "mb14_w": 32.0, "mb14_l": 1.0,   # second diode of the vckp stack, well on its source
+    "rcp_w": 0.5, "rcp_l": 40.0,     # rppd of the vcp filter
+    "rcn_w": 0.5, "rcn_l": 40.0,     # rppd of the vcn filter
+    "cib_w": 81.65, "cib_l": 81.65,  # nbias to VSS, 10 pF
+    "cik_w": 18.26, "cik_l": 18.26,  # ibias to VSS
+    "cpb_w": 36.51, "cpb_l": 36.51,  # pbias to VDD
+    "cvr_w": 57.74, "cvr_l": 57.74,  # vrefn to VSS
+    "ccp_w": 36.51, "ccp_l": 36.51,  # vcp to VDD
+    "ccn_w": 51.64, "ccn_l": 51.64,  # vcn to VSS
+    "cck_w": 18.26, "cck_l": 18.26,  # vckp to VDD
 
     # Feedback bank and mode switches
     "v1_w": 150.0, "v2_w": 133.0, "v3_w": 267.0, "v4_w": 800.0,
@@ -88,21 +110,25 @@ DESIGN = {
 
     # Fine reset
     "mrf_w": 3.0, "mrf_l": 0.45,     # fine reset switch, gate RSTB
-    "mrd_w": 4.5, "mrd_l": 0.45,     # its dummy, gate RST
+    "mrd_w": 2.5, "mrd_l": 0.45,     # its dummy, gate RST
     "mdf_w": 120.0, "mdf_l": 0.6,    # fine diode
+    "msf_w": 2.0, "msf_l": 0.45,     # clamps OUTS to OUT while RST is low
 
     # Coarse reset
-    "mrc_w": 32.0, "mrc_l": 0.45,    # coarse reset switch, gate on RSTC's complement
-    "mrcd_w": 16.0, "mrcd_l": 0.45,  # its dummy, gate RSTC
-    "mdc_w": 720.0, "mdc_l": 0.6,    # coarse diode, well on OUTSC
+    "mrc_w": 16.0, "mrc_l": 0.45,    # coarse reset switch, gate on RSTC's complement
+    "mrcd_w": 8.0, "mrcd_l": 0.45,  # its dummy, gate RSTC
+    "mdc_w": 360.0, "mdc_l": 0.6,    # coarse diode, well on OUTSC
+    "msc_w": 4.0, "msc_l": 0.45,     # clamps OUTSC to OUT while RSTC is low
 
     # IK source into OUTS and sink out of OUT
-    "mks_w": 72.0, "mks_l": 4.0,     # 12 units of MB3
-    "mksc_w": 24.0, "mksc_l": 0.6,
-    "mksw_w": 4.0, "mksw_l": 0.4,    # gate RSTB
-    "mkn_w": 72.0, "mkn_l": 4.0,     # 12 units of MB1
-    "mknc_w": 24.0, "mknc_l": 0.6,
-    "mknw_w": 4.0, "mknw_l": 0.45,   # gate RST
+    "mks_w": 192.0, "mks_l": 4.0,    # 12 units of MB3, one a finger
+    "mks_ng": 12,
+    "mksc_w": 128.0, "mksc_l": 0.6,  # gate on vckp
+    "mksw_w": 16.0, "mksw_l": 0.4,   # gate RSTB
+    "mkn_w": 192.0, "mkn_l": 4.0,    # 12 units of MB1, one a finger
+    "mkn_ng": 12,
+    "mknc_w": 48.0, "mknc_l": 0.6,   # gate on ibias
+    "mknw_w": 8.0, "mknw_l": 0.45,   # gate RST
 
     # Injection network
     "c50_w": 5.77, "c50_l": 5.77,
@@ -127,22 +153,44 @@ DESIGN = {
 NMOS = "sg13_hv_nmos"
 PMOS = "sg13_hv_pmos"
 MIM = "cap_cmim"
+RPPD = "rppd"
 
 # Devices of the reference netlist: instance, model, width key, length key
+# A cap_cmim holds its two sides and an rppd the width and length of its strip.
 DEVICES = (
+    ("MB1C", NMOS, "mb1c_w", "mb1c_l"),
     ("MB1", NMOS, "mb1_w", "mb1_l"),
     ("MB2", NMOS, "mb2_w", "mb2_l"),
+    ("MB2C", NMOS, "mb2c_w", "mb2c_l"),
     ("MB3", PMOS, "mb3_w", "mb3_l"),
-    ("MB4", PMOS, "mb4_w", "mb4_l"),
+    ("MB3C", PMOS, "mb3c_w", "mb3c_l"),
+    ("CIK", MIM, "cik_w", "cik_l"),
+    ("CIB", MIM, "cib_w", "cib_l"),
+    ("CPB", MIM, "cpb_w", "cpb_l"),
     ("MB5", PMOS, "mb5_w", "mb5_l"),
-    ("MB6", NMOS, "mb6_w", "mb6_l"),
     ("MB7", NMOS, "mb7_w", "mb7_l"),
+    ("CVR", MIM, "cvr_w", "cvr_l"),
+    ("MB8", NMOS, "mb8_w", "mb8_l"),
+    ("MB9", PMOS, "mb9_w", "mb9_l"),
+    ("MB4", PMOS, "mb4_w", "mb4_l"),
+    ("RCP", RPPD, "rcp_w", "rcp_l"),
+    ("CCP", MIM, "ccp_w", "ccp_l"),
+    ("MB10", PMOS, "mb10_w", "mb10_l"),
+    ("MB6", NMOS, "mb6_w", "mb6_l"),
+    ("MB11", NMOS, "mb11_w", "mb11_l"),
+    ("RCN", RPPD, "rcn_w", "rcn_l"),
+    ("CCN", MIM, "ccn_w", "ccn_l"),
+    ("MB12", NMOS, "mb12_w", "mb12_l"),
+    ("MB13", PMOS, "mb13_w", "mb13_l"),
+    ("MB14", PMOS, "mb14_w", "mb14_l"),
+    ("CCK", MIM, "cck_w", "cck_l"),
     ("MP1", PMOS, "mp1_w", "mp1_l"),
     ("MP2", PMOS, "mp2_w", "mp2_l"),
     ("MN2", NMOS, "mn2_w", "mn2_l"),
     ("MN1", NMOS, "mn1_w", "mn1_l"),
     ("CC", MIM, "cc_w", "cc_l"),
     ("MPRE", NMOS, "mpre_w", "mpre_l"),
+    ("MPRED", NMOS, "mpred_w", "mpred_l"),
     ("MV1", PMOS, "v1_w", "bank_l"),
     ("MV2", PMOS, "v2_w", "bank_l"),
     ("MV3", PMOS, "v3_w", "bank_l"),
@@ -158,9 +206,11 @@ DEVICES = (
     ("MRF", PMOS, "mrf_w", "mrf_l"),
     ("MRD", PMOS, "mrd_w", "mrd_l"),
     ("MDF", PMOS, "mdf_w", "mdf_l"),
+    ("MSF", PMOS, "msf_w", "msf_l"),
     ("MRC", PMOS, "mrc_w", "mrc_l"),
     ("MRCD", PMOS, "mrcd_w", "mrcd_l"),
     ("MDC", PMOS, "mdc_w", "mdc_l"),
+    ("MSC", PMOS, "msc_w", "msc_l"),
     ("MKS", PMOS, "mks_w", "mks_l"),
     ("MKSC", PMOS, "mksc_w", "mksc_l"),
     ("MKSW", PMOS, "mksw_w", "mksw_l"),
@@ -180,7 +230,7 @@ DEVICES = (
 )
 
 # Finger counts that the reference netlist gives
-FINGERS = {"MN1": "mn1_ng"}
+FINGERS = {"MN1": "mn1_ng", "MKS": "mks_ng", "MKN": "mkn_ng"}
 
 # Gate subcircuits and their instances
 GATE_DEVICES = {
@@ -190,7 +240,7 @@ GATE_DEVICES = {
               ("MPB", PMOS, "nand2_p")),
 }
 GATE_INSTANCES = (("XNOR1", "nor2"), ("XINV1", "inv"), ("XINV2", "inv"), ("XINV3", "inv"), ("XNAND1", "nand2"),
-                  ("XINV4", "inv"), ("XINV5", "inv"), ("XINV6", "inv"), ("XINV7", "inv"))
+                  ("XINV4", "inv"), ("XINV5", "inv"), ("XINV6", "inv"), ("XINV7", "inv"), ("XINV8", "inv"))
 
 SIZES_FILE = Path("build/sizing/csa_sizes.toml")
 
@@ -524,10 +574,11 @@ def switch_drops(data, design, sizes, levels):
 
 # Capacitances
 def coupled_path(data, design, sizes):
-    """Coupling capacitor, coupled gate node with the refresh switch, their series value and ratio"""
+    """Coupling capacitor, coupled gate node with the refresh switch and its dummy, their series value and ratio"""
     point = gate_point(data, "coupled", sizes["mn1_w"], design["input_current"], length=sizes["mn1_l"])
     refresh = switch_point(data, "nswitch_off", sizes["mpre_w"], point["v"], length=sizes["mpre_l"])
-    gate = gate_capacitance(point) + refresh["side"]
+    dummy = switch_point(data, "nswitch_on", sizes["mpred_w"], point["v"], length=sizes["mpred_l"])
+    gate = gate_capacitance(point) + refresh["side"] + dummy["whole"]
     cc = mim_value(data, sizes["cc_w"], sizes["cc_l"])
     return cc, gate, formulas.series(cc, gate), formulas.coupling_ratio(cc, gate)
 
@@ -572,10 +623,21 @@ def input_capacitance(data, design, sizes, levels, mode, reset=False):
     return parts
 
 
-def floating_diode(data, sizes, key, node):
-    """A diode whose source node floats, in series with that node's own capacitance"""
-    point = gate_point(data, "diode", sizes[f"{key}_w"], voltage=0.0, length=sizes[f"{key}_l"])
-    return formulas.series(diode_capacitance(point), node)
+def clamp_capacitance(data, sizes, levels, reset):
+    """Switches that the clamps put on OUT
+
+    MSF ties OUTS to OUT while RST is low and MSC ties OUTSC to OUT while RSTC is low, so outside reset
+    the off fine switch, the off IK switch and the off coarse switch load OUT with their OUTS and OUTSC sides.
+    The fine reset runs after RSTC, so MSC stays on and MSF is off.
+    """
+    def at_out(role, key):
+        return switch_point(data, role, sizes[f"{key}_w"], levels.baseline, length=sizes[f"{key}_l"])
+
+    coarse = at_out("preset_on", "msc")["whole"] + at_out("preset_off", "mrc")["side"]
+    if reset:
+        return coarse + at_out("preset_off", "msf")["side"]
+    return (coarse + at_out("preset_on", "msf")["whole"] + at_out("preset_off", "mrf")["side"]
+            + at_out("pswitch_off", "mksw")["side"])
 
 
 def out_capacitance(data, design, sizes, levels, mode, reset=False, p4=0.0):
@@ -594,21 +656,16 @@ def out_capacitance(data, design, sizes, levels, mode, reset=False, p4=0.0):
     sink_switch = switch_point(data, "nswitch_on" if reset else "nswitch_off", sizes["mknw_w"], levels.baseline,
                                length=sizes["mknw_l"])
     switches += sink_switch["whole"] if reset else sink_switch["side"]
+    switches += clamp_capacitance(data, sizes, levels, reset)
     drains = 0.0
     for role, key in (("pcascode", "mp2"), ("ncascode", "mn2")):
         point = gate_point(data, role, sizes[f"{key}_w"], design["input_current"], length=sizes[f"{key}_l"])
         drains += point["cjd"] + point["cgdol"] + max(point["cgd"], 0.0)
 
-    # Float OUTS while RST is low and OUTSC after RSTC
-    # OUTS then holds only the off fine switch and the off IK switch, OUTSC only the off coarse switch.
-    outs = (switch_point(data, "preset_off", sizes["mrf_w"], levels.inp, length=sizes["mrf_l"])["side"]
-            + switch_point(data, "pswitch_off", sizes["mksw_w"], levels.inp, length=sizes["mksw_l"])["side"])
-    outsc = switch_point(data, "preset_off", sizes["mrc_w"], levels.inp, length=sizes["mrc_l"])["side"]
-    fine = diode_capacitance(levels.diode) if reset else floating_diode(data, sizes, "mdf", outs)
-
+    # Short both diodes by their clamps, except the fine one during reset
     parts = {
         "depletion": levels.depletion * selected_width(sizes, mode),
-        "diode_gate": fine + floating_diode(data, sizes, "mdc", outsc),
+        "diode_gate": diode_capacitance(levels.diode) if reset else 0.0,
         "load": design["load"],
         "switches": switches,
         "drains": drains,
@@ -618,13 +675,29 @@ def out_capacitance(data, design, sizes, levels, mode, reset=False, p4=0.0):
     return parts
 
 
+def bias_currents(design, sizes):
+    """Current of each mirror output of the bias, and of MB1 and MB3
+
+    MB3 carries the current of MB2 through the two cascodes. MB8 and MB12 copy MB1, while MB5 and MB10 copy
+    MB3.
+    """
+    bias = design["bias_current"]
+    branch = bias * mirror_ratio(sizes, "mb2", "mb1")
+    currents = {"mb1": bias, "mb2": branch, "mb3": branch}
+    for key in ("mb8", "mb12"):
+        currents[key] = bias * mirror_ratio(sizes, key, "mb1")
+    for key in ("mb5", "mb10"):
+        currents[key] = branch * mirror_ratio(sizes, key, "mb3")
+    return currents
+
+
 def supply(design, sizes, p4, frame):
     """Mean supply current over a frame at 3.3 V, with IK on for P4"""
-    branch = design["bias_current"] * mirror_ratio(sizes, "mb2", "mb1")
+    currents = bias_currents(design, sizes)
     parts = {
         "input": design["input_current"],
         "bias": design["bias_current"],
-        "branches": branch * (1 + mirror_ratio(sizes, "mb5", "mb3")),
+        "branches": sum(currents[key] for key in ("mb2", "mb5", "mb8", "mb10", "mb12")),
         "ik": design["ik"] * p4 / frame,
         "boost": sizes["ik_boost"] * design["rstc"] / frame,
     }
@@ -640,17 +713,32 @@ def matched_boost(design, sizes):
 
 # Bias and mirrors
 def cascode_levels(data, design, sizes, levels, coupled_point):
-    """Cascode gates from the bias stacks and the NMOS gate the pull-down needs"""
-    bias = design["bias_current"]
+    """Cascode gates from the bias stacks and the NMOS gate the pull-down needs
+
+    MB4 and MB1C sit above another diode, so each is read from the sweep whose source lies above its body,
+    MB4 from the PMOS cascode and MB1C from the NMOS cascode. Those sweeps lift the source by the input
+    device's drop and the coupled device's drain level, not by the diode below, so the body effect is close
+    but not exact.
+    """
     vdd = data.where.vdd
-    unit = gate_point(data, "pmirror", sizes["mb3_w"], bias, length=sizes["mb3_l"])
-    stack = gate_point(data, "pstack", sizes["mb4_w"], bias, length=sizes["mb4_l"])
-    replica = gate_point(data, "coupled", sizes["mb7_w"], bias, length=sizes["mb7_l"])
-    above = gate_point(data, "nstack", sizes["mb6_w"], bias, length=sizes["mb6_l"])
+    currents = bias_currents(design, sizes)
+
+    # Take vcp below the MP1 replica and vcn above the MN1 replica
+    input_replica = gate_point(data, "input", sizes["mb9_w"], currents["mb8"], length=sizes["mb9_l"])
+    stack = gate_point(data, "pcascode", sizes["mb4_w"], currents["mb8"], length=sizes["mb4_l"])
+    coupled_replica = gate_point(data, "coupled", sizes["mb11_w"], currents["mb10"], length=sizes["mb11_l"])
+    above = gate_point(data, "nstack", sizes["mb6_w"], currents["mb10"], length=sizes["mb6_l"])
+    replica = gate_point(data, "coupled", sizes["mb7_w"], currents["mb5"], length=sizes["mb7_l"])
     pcascode = gate_point(data, "pcascode", sizes["mp2_w"], design["input_current"], length=sizes["mp2_l"])
     ncascode = gate_point(data, "ncascode", sizes["mn2_w"], design["input_current"], length=sizes["mn2_l"])
-    drop = unit["v"] + stack["v"]
-    ncascode_gate = replica["v"] + above["v"]
+    drop = input_replica["v"] + stack["v"]
+    ncascode_gate = coupled_replica["v"] + above["v"]
+
+    # Take vckp and vckn of the IK cascodes
+    source_replica = gate_point(data, "input", sizes["mb13_w"], currents["mb12"], length=sizes["mb13_l"])
+    source_stack = gate_point(data, "pstack", sizes["mb14_w"], currents["mb12"], length=sizes["mb14_l"])
+    sink_unit = gate_point(data, "nmirror", sizes["mb1_w"], currents["mb1"], length=sizes["mb1_l"])
+    sink_stack = gate_point(data, "ncascode", sizes["mb1c_w"], currents["mb1"], length=sizes["mb1c_l"])
 
     # Keep MN1 saturated at the peak sink current
     sink_peak = gate_point(data, "coupled", sizes["mn1_w"], voltage=coupled_point["v"] + design["sink_gate_rise"])
@@ -664,6 +752,8 @@ def cascode_levels(data, design, sizes, levels, coupled_point):
         "ncascode_required": ncascode_peak["v"] + sink_peak["vdss"] + design["ncascode_margin"],
         "coupled_vds": ncascode_gate - ncascode["v"],
         "sink_peak": sink_peak["ids"],
+        "source_cascode_gate": vdd - source_replica["v"] - source_stack["v"],
+        "sink_cascode_gate": sink_unit["v"] + sink_stack["v"],
     }
 
 
@@ -703,8 +793,8 @@ def ik_headroom(data, design, sizes, levels, cascodes):
     sink = gate_point(data, "nmirror", sizes["mkn_w"], ik, length=sizes["mkn_l"])
     sink_cascode = gate_point(data, "ncascode", sizes["mknc_w"], ik, length=sizes["mknc_l"])
     sink_switch = switch_point(data, "nswitch_on", sizes["mknw_w"], levels.baseline, length=sizes["mknw_l"])
-    source_node = cascodes["pcascode_gate"] + source_cascode["v"]
-    sink_node = cascodes["ncascode_gate"] - sink_cascode["v"]
+    source_node = cascodes["source_cascode_gate"] + source_cascode["v"]
+    sink_node = cascodes["sink_cascode_gate"] - sink_cascode["v"]
     return {
         "gm_id": (source["gm"] / source["ids"], sink["gm"] / sink["ids"]),
         "mks": levels.vdd - source_node - source["vdss"],
@@ -978,7 +1068,7 @@ def reference_bench(design):
         nswitch=Device("nmos", REFERENCE_SWITCH, design["sg4_l"], 1),
         preset=Device("pmos", REFERENCE_SWITCH, design["mrf_l"], 1),
         varactor=Device("pmos", 6 * 17.5, design["bank_l"], 6),
-        pstack=Device("pmos", design["mb4_w"], design["mb4_l"], 1),
+        pstack=Device("pmos", design["mb14_w"], design["mb14_l"], 1),
         nstack=Device("nmos", design["mb6_w"], design["mb6_l"], 1),
     )
 
@@ -1002,7 +1092,7 @@ def picked_bench(design, sizes, figures):
         nswitch=netlist_device(sizes, "nmos", "sg4"),
         preset=netlist_device(sizes, "pmos", "mrc"),
         varactor=Device("pmos", sizes["v4_w"], sizes["bank_l"], 1),
-        pstack=netlist_device(sizes, "pmos", "mb4"),
+        pstack=netlist_device(sizes, "pmos", "mb14"),
         nstack=netlist_device(sizes, "nmos", "mb6"),
         input_vsd=round(figures["input_vsd"], 4),
         coupled_vds=round(figures["coupled_vds"], 4),

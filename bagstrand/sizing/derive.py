@@ -211,7 +211,7 @@ def derive_boost(design, sizes):
 
 # Mirrors and bias
 def derive_units(datas, design, sizes, mismatch):
-    """Area scale of the 6/4 units and the IK devices that brings sigma(dI) to its budget"""
+    """Area scale of the bias units and the IK devices that brings sigma(dI) to its budget"""
     sigmas = {name: csa.ik_mismatch(data, design, sizes, mismatch)[0] for name, data in datas.items()}
     corner = max(sigmas, key=sigmas.get)
     scale = math.sqrt(sigmas[corner] / design["mismatch_max"])
@@ -221,13 +221,14 @@ def derive_units(datas, design, sizes, mismatch):
 
 def derive_bias(design, sizes):
     """Replica and IK widths from the current ratios"""
-    replica = sizes["mn1_w"] * design["bias_current"] / design["input_current"] * sizes["mb7_l"] / sizes["mn1_l"]
+    refresh = csa.bias_currents(design, sizes)["mb5"]
+    replica = sizes["mn1_w"] * refresh / design["input_current"] * sizes["mb7_l"] / sizes["mn1_l"]
     units = design["ik"] / design["bias_current"]
     return {
         "mb7": replica,
         "mks": units * sizes["mb3_w"] * sizes["mks_l"] / sizes["mb3_l"],
         "mkn": units * sizes["mb1_w"] * sizes["mkn_l"] / sizes["mb1_l"],
-        "input": design["bias_current"] * csa.mirror_ratio(sizes, "mn1", "mb7"),
+        "input": refresh * csa.mirror_ratio(sizes, "mn1", "mb7"),
         "ik": design["bias_current"] * csa.mirror_ratio(sizes, "mks", "mb3"),
     }
 
@@ -281,10 +282,12 @@ def picked(design, sizes, derived, results):
     bank = derived["bank"]
     diode = derived["diode"]
     boost = derived["boost"]
-    cascode = ("settle", f"gate {typ['pcascode_drop']:.2f} V below VDD at typ from the MB3 and MB4 diode stack")
-    sink_gate = ("settle", f"gate {typ['ncascode_gate']:.2f} V at typ from MB6 above the MB7 replica")
-    unit_reason = ("out10_spread", f"6/4 unit of the bias mirrors, derived at {scale * scale:.1f} times the area "
-                                   f"for sigma(dI) {design['mismatch_max'] * 1e6:.1f} uA")
+    currents = csa.bias_currents(design, sizes)
+    cascode = ("settle", f"gate {typ['pcascode_drop']:.2f} V below VDD at typ from the MB9 replica and MB4")
+    sink_gate = ("settle", f"gate {typ['ncascode_gate']:.2f} V at typ from MB6 above the MB11 replica")
+    unit_reason = ("out10_spread", f"{pinned(sizes, 'mb1')} unit of the bias mirrors, derived at "
+                                   f"{scale * scale:.1f} times the area for sigma(dI) "
+                                   f"{design['mismatch_max'] * 1e6:.1f} uA")
     coarse_reason = ("reset", "mode 3 at slow_hot, the next baseline moved 34 mV with 16/240 and 3.9 mV with "
                               "32/720 in the schematic")
 
@@ -306,13 +309,16 @@ def picked(design, sizes, derived, results):
         ("MP2", pinned(sizes, "mp2"), mos(sizes["mp1_w"], sizes["mp2_l"]), *cascode),
         ("MN2", pinned(sizes, "mn2"), mos(sizes["mn1_w"], sizes["mn2_l"]), *sink_gate),
         ("MPRE", pinned(sizes, "mpre"), "-", "enc", "refresh switch on PRE"),
+        ("MPRED", pinned(sizes, "mpred"), "-", "enc", "dummy of the refresh switch on the coupled gate, gate PREB"),
+        ("MSF", pinned(sizes, "msf"), "-", "reset", "clamps OUTS to OUT while RST is low"),
+        ("MSC", pinned(sizes, "msc"), "-", "reset", "clamps OUTSC to OUT while RSTC is low"),
         ("MDF", pinned(sizes, "mdf"), mos(diode["width"], sizes["mdf_l"]), "gain_ratio",
          f"mode 3 at ff_hot reads 10.9 in the schematic against a swing of 0.58 V in mode 0 at ss_cold, "
          f"derived at a {diode['share'] * 100:.1f}% share at {diode['share_corner']}"),
         ("MRF", pinned(sizes, "mrf"), mos(reset["mrf"], sizes["mrf_l"]), "reset",
          f"fine reset switch on RSTB, derived at {design['reset_switch_share']:.1f} of the diode's 1/gm"),
         ("MRD", pinned(sizes, "mrd"), mos(reset["mrd"], sizes["mrd_l"]), "gain_ratio",
-         "1.5 times the switch, the mode-0 charge split puts most of its channel on IN (45 mV drift at half size)"),
+         "half the switch, since the OUTS clamp takes MRF's other half; 4.5 um lifted P1 by up to 212 mV"),
         ("MRC", pinned(sizes, "mrc"), mos(reset["mrc"], sizes["mrc_l"]), *coarse_reason),
         ("MRCD", pinned(sizes, "mrcd"), mos(reset["mrcd"], sizes["mrcd_l"]), "reset",
          "half the coarse switch on RSTC, takes back its channel charge"),
@@ -336,26 +342,49 @@ def picked(design, sizes, derived, results):
                      "swing", f"derived bank {bank['swing'] * 1e3:.0f} mV at {bank['corner']} in mode {bank['mode']}, "
                               f"the static swing of every mode is in the full-input table"))
     rows += [
-        ("MKS", pinned(sizes, "mks"), mos(sizes["mks_w"] * scale, sizes["mks_l"] * scale), "out10_spread",
+        ("MKS", pinned(sizes, "mks") + f" ng={sizes['mks_ng']}", mos(sizes["mks_w"] * scale, sizes["mks_l"] * scale),
+         "out10_spread",
          f"sigma(dI) {worst_sigma * 1e6:.3f} uA against {design['mismatch_max'] * 1e6:.1f} uA, "
          f"{derived['units']['ik_ratio']:.0f} units of MB3"),
-        ("MKSC", pinned(sizes, "mksc"), "-", "out10_spread", "cascode of the IK source, gate vcp"),
+        ("MKSC", pinned(sizes, "mksc"), "-", "out10_spread", "cascode of the IK source, gate vckp"),
         ("MKSW", pinned(sizes, "mksw"), "-", "reset", "switches IK into OUTS on RSTB"),
-        ("MKN", pinned(sizes, "mkn"), mos(sizes["mkn_w"] * scale, sizes["mkn_l"] * scale), "out10_spread",
+        ("MKN", pinned(sizes, "mkn") + f" ng={sizes['mkn_ng']}", mos(sizes["mkn_w"] * scale, sizes["mkn_l"] * scale),
+         "out10_spread",
          f"sigma(dI) {worst_sigma * 1e6:.3f} uA against {design['mismatch_max'] * 1e6:.1f} uA, "
          f"{derived['units']['sink_ratio']:.0f} units of MB1"),
-        ("MKNC", pinned(sizes, "mknc"), "-", "out10_spread", "cascode of the IK sink, gate vcn"),
+        ("MKNC", pinned(sizes, "mknc"), "-", "out10_spread", "cascode of the IK sink, gate on the ibias pin"),
         ("MKNW", pinned(sizes, "mknw"), "-", "reset", "switches the sink out of OUT on RST"),
     ]
     for key in ("mb1", "mb2", "mb3", "mb5"):
         rows.append((key.upper(), pinned(sizes, key), mos(sizes[f"{key}_w"] * scale, sizes[f"{key}_l"] * scale),
                      *unit_reason))
+    halves = ("mb8", "mb10", "mb12")
     rows += [
-        ("MB4", pinned(sizes, "mb4"), "-", "settle", "second diode of the vcp stack, well on its source"),
-        ("MB6", pinned(sizes, "mb6"), "-", "settle", "diode of vcn above the replica"),
+        ("MB2C MB3C", f"{pinned(sizes, 'mb2c')} {pinned(sizes, 'mb3c')}", "-", "out10_spread",
+         "cascodes of the pbias branch, gates ibias and vckp"),
+        ("MB8 MB10 MB12", " ".join(dict.fromkeys(pinned(sizes, key) for key in halves)), "-", "settle",
+         f"part units, {currents['mb8'] * 1e6:.2f} uA into the vcp and vcn stacks, "
+         f"{currents['mb12'] * 1e6:.2f} uA into vckp"),
+        ("MB9 MB13", " ".join(dict.fromkeys(pinned(sizes, key) for key in ("mb9", "mb13"))),
+         mos(sizes["mp1_w"] * currents["mb8"] / design["input_current"], sizes["mb9_l"]), "settle",
+         "replicas of MP1 at its current density under vcp and vckp"),
+        ("MB4", pinned(sizes, "mb4"), "-", "settle", "second diode of the vcp stack, well on VDD"),
+        ("MB11", pinned(sizes, "mb11"), mos(sizes["mn1_w"] * currents["mb10"] / design["input_current"],
+                                            sizes["mb11_l"]), "settle", "replica of MN1 at its current density"),
+        ("MB6", pinned(sizes, "mb6"), "-", "settle", "diode of vcn above the MB11 replica"),
+        ("MB14", pinned(sizes, "mb14"), "-", "out10_spread",
+         f"second diode of the vckp stack, well on its source, vckp {typ['source_cascode_gate']:.2f} V at typ"),
+        ("MB1C", pinned(sizes, "mb1c"), "-", "out10_spread",
+         f"cascode diode above MB1, ibias pin at {typ['sink_cascode_gate']:.2f} V at typ"),
         ("MB7", pinned(sizes, "mb7"), mos(derived["bias"]["mb7"], sizes["mb7_l"]), "settle",
-         f"one MN1 finger at IBIAS, so MN1 carries {derived['bias']['input'] * 1e6:.1f} uA"),
+         f"MN1 carries {derived['bias']['input'] * 1e6:.1f} uA by ratio, the refresh injection lifts it to about 35 uA"),
+        ("RCP RCN", " ".join(dict.fromkeys(pinned(sizes, key) for key in ("rcp", "rcn"))), "-", "settle",
+         "rppd filters of vcp and vcn, W/L"),
     ]
+    for name, key, reason in (("CIB", "cib", "nbias to VSS"), ("CIK", "cik", "ibias to VSS"), ("CPB", "cpb", "pbias to VDD"),
+                              ("CVR", "cvr", "vrefn to VSS"), ("CCP", "ccp", "vcp to VDD"),
+                              ("CCN", "ccn", "vcn to VSS"), ("CCK", "cck", "vckp to VDD")):
+        rows.append((name, square(sizes[f"{key}_w"], sizes[f"{key}_l"]), "-", "none", f"decouples {reason}"))
     for index, (name, key) in enumerate((("C50", "c50"), ("C500", "c500"))):
         rows.append((name, square(sizes[f"{key}_w"], sizes[f"{key}_l"]), square(derived["injection"][index]),
                      "inject", f"{design['injection'][index] * 1e15:.0f} fF injection capacitor"))
