@@ -37,7 +37,7 @@ cells: venv schematic
 	$(PY) -m bagstrand.build --grid $(GRID) --out build
 
 # Size the amplifier from single-device runs of the kit's models and write build/sizing/csa_sizes.toml
-sizing: venv
+sizing: venv schematic
 	$(PY) -m bagstrand.sizing
 
 # Run the tests and the project's checks, then sign off the library and compare the lock

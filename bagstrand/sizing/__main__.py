@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from bagstrand import spice
-from bagstrand.sizing import csa, derive, devices, report
+from bagstrand.sizing import csa, derive, devices, margins, report
 from bagstrand.sizing.devices import KitError
 
 
@@ -59,7 +59,11 @@ def main(argv=None):
         checked = run_corners(benches, out / "picked")
         results = {name: csa.evaluate_corner(data, design, sizes, mismatch, p4) for name, data in checked.items()}
         picks = derive.picked(design, sizes, derived, results)
-    except (KitError, csa.SizingError) as error:
+
+        # Run the drawn amplifier for its saturation margins
+        progress("Running the drawn amplifier for the saturation margins")
+        saturation = margins.run_corners(margins.NETLIST, out / "margins", report=progress)
+    except (KitError, csa.SizingError, margins.MarginError) as error:
         print(f"sizing failed: {error}", file=sys.stderr)
         return 1
 
@@ -70,6 +74,7 @@ def main(argv=None):
     print(report.device_tables(design, sizes, results))
     print(report.picked_table(picks))
     print(report.check_table(first, results))
+    print(margins.tables(saturation))
     path = out / "csa_sizes.toml"
     path.write_text(report.sizes_toml(csa.device_table(sizes)))
     print(f"\nSizes written to {path} in {time.monotonic() - start:.1f} s")

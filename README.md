@@ -11,7 +11,7 @@ make        # creates .venv, netlists the amplifier schematic and builds every c
 make test   # runs pytest and the pin and ring checks, then signoff on the library, the amplifier and the oscillator, then compares the lock
 ```
 
-`make test` prints `signoff/pending`, the list of what is not built or not met yet, each row with its reason. `make sizing` prints the amplifier's hand sizing at the five corners and writes its device table to `build/sizing/csa_sizes.toml`.
+`make test` prints `signoff/pending`, the list of what is not built or not met yet, each row with its reason. `make sizing` prints the amplifier's hand sizing at the five corners, runs the drawn schematic for the saturation margins of its cascodes, and writes its device table to `build/sizing/csa_sizes.toml`.
 
 ## Tools
 
