@@ -1,10 +1,11 @@
 CSA baseline after the release
 
 * Worst phase timing that the oscillator rows allow
-* The frame runs 10% fast and P4 is 5% short of a quarter, so P4 is 48.0 ns wide. PRE falls 20 ns
-* before RST. Every width is the one at half the supply, so each pulse is one edge shorter.
+* The frame runs 10% fast and P4 is 5% short of a quarter, so P4 is 48.0 ns wide. PRE takes the
+* first 3 ns of P4, and RST, RSTB and RSTC rise 0.5 ns after PRE falls. Every width is the one at
+* half the supply, so each pulse is one edge shorter.
 .param frame=202.2n quarter={frame / 4} edge=0.5n start=49n
-.param p4_start={start + 3 * quarter + 0.3n} p4=48.0n rstc_width=24.0n pre_start=26.0n pre_width=2.0n
+.param p4_start={start + 3 * quarter + 0.3n} p4=48.0n pre_width=3.0n rst_delay=3.5n rstc_width=16.0n
 
 * Charge of one photon at the mode's energy
 .param energy={mode == 3 ? 10000 : 1000 * pow(2, mode)}
@@ -28,10 +29,11 @@ VP1 p1 0 PULSE(0 {vdd} {start} {edge} {edge} {quarter - 1n - edge} {frame})
 VP2 p2 0 PULSE(0 {vdd} {start + quarter} {edge} {edge} {quarter - 1n - edge} {frame})
 VP3 p3 0 PULSE(0 {vdd} {start + 2 * quarter} {edge} {edge} {quarter - 1n - edge} {frame})
 VP4 p4frame 0 PULSE(0 {vdd} {p4_start} {edge} {edge} {p4 - edge} {frame})
-VRSTC rstc 0 PULSE(0 {vdd} {p4_start} {edge} {edge} {rstc_width - edge} {frame})
-VPRE preframe 0 PULSE(0 {vdd} {p4_start + pre_start} {edge} {edge} {pre_width - edge} {frame})
+VPRE preframe 0 PULSE(0 {vdd} {p4_start} {edge} {edge} {pre_width - edge} {frame})
+VRST rstframe 0 PULSE(0 {vdd} {p4_start + rst_delay} {edge} {edge} {p4 - rst_delay - edge} {frame})
+VRSTC rstc 0 PULSE(0 {vdd} {p4_start + rst_delay} {edge} {edge} {rstc_width - edge} {frame})
 BP4 p4 0 v=max(v(p4frame), v(init))
-BRST rst 0 v=max(v(p4frame), v(init))
+BRST rst 0 v=max(v(rstframe), v(init))
 BRSTB rstb 0 v={vdd} - v(rst)
 BPRE pre 0 v=max(v(preframe), v(init))
 
