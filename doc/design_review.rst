@@ -394,3 +394,101 @@ last column gives the run or test of the project that now covers the row.
        in mode 2 the two referrals differ by 1.653, equal to Ct/(Ct - Ca) with
        Ct = 1.393 pF and Ca = 0.551 pF. The input devices carry 76% of the
        output noise power, and the white part of the ENC is 0.160 photon.
+
+Third review: the reset of the schematic
+----------------------------------------
+
+The findings A16 to A20 come from runs of the first schematic's netlist,
+edited in a study kept apart from the project, and B1 to B5 from a reading of
+the refresh-first order that followed. The plan was changed for each, and the
+schematic was then redrawn. Figures named "the signoff run" come from
+``signoff run signoff/csa.toml`` of 2026-12-23 on the redrawn schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A16
+     - No bias node was decoupled, and the reset and monotone figures leaned
+       on the kicks that a full frame gave them. Decoupled, the PMOS cascode
+       left saturation and the pedestal reached -93 mV.
+     - serious
+     - Legs of their own and MIM decoupling for nbias, pbias and vrefn, an
+       rppd and MIM filter for vcp and vcn, vcp hung from a replica of MP1.
+     - The full bench prints each bias node's difference between a full and
+       an empty frame. The signoff run reads under 0.012 mV on pbias, ibias
+       and vrefn and 2.1 to 4.2 mV on vcp and vcn. ``make sizing`` prints the
+       cascode margins, with MP2 and MN2 above 100 mV at every corner. The
+       transfer bench prints the pedestal.
+   * - A17
+     - PRE after the coarse step stored the coarse step's error on GN.
+     - serious
+     - Refresh first, PRE in the first 3 ns of P4, RST and RSTC from 3.5 ns.
+     - The full bench, against an empty run of the same sample. The reset
+       row holds in modes 0 to 2 at every corner and over all 40 samples
+       (12.9 to 33.2 ns), and ``reset_modes_0_to_2`` holds it there.
+   * - A18
+     - The mode-3 coarse step does not finish within RSTC.
+     - serious, open
+     - Open. Eight attempts beside the drawn version are recorded on the page
+       :doc:`amplifier`.
+     - The full bench prints IN and OUT at the end of RSTC and OUT at the
+       release, both against the empty run. Mode 3 misses the reset row at
+       every corner.
+   * - A19
+     - The default reltol moves the reset memory by up to 1 mV.
+     - serious
+     - Every amplifier bench runs at reltol 1e-5, set once in
+       ``signoff/csa.toml``.
+     - ``tests/test_csa_benches.py`` holds the memory at reltol 1e-5 against
+       1e-6 within 0.2 mV.
+   * - A20
+     - The monotone row failed at slow_hot in modes 0 and 1, where the
+       pedestal drifted over the frame.
+     - serious
+     - Follows A16, a settled integrating loop after the release.
+     - The transfer bench at the five corners and over the 40 samples, with
+       the pedestal printed. Monotone is 1 everywhere in the signoff run, and
+       the pedestal lies between -4.3 and 23 mV.
+   * - B1
+     - IK, its sink and the P4 capacitor acting while RST is open would lift
+       IN before the refresh stores it.
+     - serious
+     - IK and its sink switch with RST, which rises after PRE falls. The P4
+       capacitor stays out of the design.
+     - The schematic's device table (MKSW on RSTB, MKNW on RST), and the
+       reset row in modes 0 to 2.
+   * - B2
+     - The refresh switch's own injection moves IN at a loop speed that
+       depends on the last frame.
+     - serious
+     - The dummy MPRED on PRE's complement. It is 3.5 of the switch's 8 um,
+       because the decoupled VREFN takes more than half of MPRE's channel.
+     - The full bench prints IN just before PRE falls after a full and after
+       an empty frame. The signoff run reads 0.34 to 0.77 mV apart.
+   * - B3
+     - A partial refresh carries a disturbance over many frames.
+     - serious
+     - An 8/0.45 um refresh switch that settles GN within PRE.
+     - The full bench prints GN minus VREFN just before PRE falls, at most
+       0.028 mV in the signoff run. The burst bench runs ten full frames and
+       five empty ones at typ.
+   * - B4
+     - VCP and VCN cannot be held to 0.1 mV by MIM.
+     - serious
+     - 0.1 mV for pbias, ibias and vrefn, 10 mV for vcp and vcn, each with
+       its reason on the page :doc:`amplifier`.
+     - The full bench's bias differences.
+   * - B5
+     - At power-up and after a mode change the first refresh stores a
+       floating IN.
+     - moderate
+     - PRE and RST are held together after power-up and after a mode change.
+       The IBIAS pin now feeds a cascode diode, so no bias loop can rest at
+       zero current.
+     - The start-up bench counts the frames until the baseline settles.
