@@ -358,14 +358,53 @@ design, and the code prints its own derivation beside it.
      - gain_ratio, idd
      - see Reset in mode 3 below
 
+``make sizing`` then runs the drawn netlist (``build/xschem/csa.spice``, so
+it needs ``make schematic``) at the five corners in modes 3 and 0, with two
+settling frames, one empty and one full frame, and prints the saturation
+margin (|Vds| minus the model's Vdsat) of MP2, MN2, MKSC and MKNC and of the
+mirror devices beside them. For the signal path it reads them at the lowest
+full-scale OUT and at the highest OUT of the fine reset, for the IK devices
+at the lowest and highest OUT of the fine reset, since they carry no current
+outside it. It also prints IN at the end of P3 after an empty and after a
+full frame.
+
+.. list-table:: Smallest saturation margins over the five corners, ``make sizing`` of 2026-12-23
+   :header-rows: 1
+
+   * - Device
+     - Margin (mV)
+     - Where
+   * - MP2
+     - 319
+     - ff_hot, highest reset OUT
+   * - MN2
+     - 178
+     - ss_cold, lowest full-scale OUT
+   * - MKNC
+     - 556
+     - ss_cold, lowest reset OUT
+   * - MKSC
+     - -35 to 13
+     - highest reset OUT, in the linear region at ff_hot, slow_hot and
+       fast_cold
+   * - MKS
+     - 151
+     - ff_hot, highest reset OUT
+
+MKSC is the one cascode that misses 100 mV. The stack MKS, MKSC and MKSW has
+only the input device's Vsg below VDD, 0.55 V at ff_hot, and MKS needs its
+own 0.2 V of Vdsat. A vckp stack four times wider put MKSC at 66 to 87 mV but
+moved the reset out of the band (see Reset in mode 3 below), so MKSC stays at
+the edge of saturation.
+
 The hand figures and the schematic disagree by more than 20% in two places.
 The two-node step of ``make sizing`` settles mode 3 in 17 to 22 ns, where the
-schematic takes 31 to 50 ns, because it leaves out the resistance of the V4
+schematic takes 27 to 49 ns, because it leaves out the resistance of the V4
 switches and MN1 leaving saturation at the peak. The static gain ratio in
-mode 3 at ff_hot is 23 by hand and 11.5 on the schematic, because the hand
+mode 3 at ff_hot is 23 by hand and 10.5 on the schematic, because the hand
 model sees neither the release charge nor the drift of the baseline in P1.
-The hand estimate of the ENC in mode 2 at slow_hot is 0.205 photon (white
-166 e-, reset 139 e-, refresh 56 e-) against 0.2, so the noise budget of the
+The hand estimate of the ENC in mode 2 at slow_hot is 0.202 photon (white
+164 e-, reset 137 e-, refresh 54 e-) against 0.2, so the noise budget of the
 plan does not close by hand with these sizes.
 
 Benches
