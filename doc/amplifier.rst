@@ -676,10 +676,11 @@ Start-up
 
 After power-up the bias is slow, because IBIAS charges the 10 pF on nbias
 and the 1.25 uA leg the 5 pF on vrefn. With three held frames the start-up
-bench counts 20 frames until the
-baseline stays within 1% of the full step in every mode, and 12 to 13 frames
-after a mode change. The frame count is the held time that the oscillator's
-control must give after EN rises, about 4 us, unless the bias legs get a
+bench counts 20 frames in every mode until the baseline stays within 1% of
+the full step of the last frame before the mode change, which is the 21st
+normal frame, so the bias may still move after that. After a mode change it
+counts 12 to 13 frames. The held time that the oscillator's control gives
+after EN rises must therefore reach about 4 us, unless the bias legs get a
 start-up current.
 
 Reset in mode 3, the open case

@@ -491,4 +491,7 @@ schematic was then redrawn. Figures named "the signoff run" come from
      - PRE and RST are held together after power-up and after a mode change.
        The IBIAS pin now feeds a cascode diode, so no bias loop can rest at
        zero current.
-     - The start-up bench counts the frames until the baseline settles.
+     - The start-up bench counts the frames until the baseline settles: 20
+       after power-up and 12 to 13 after a mode change, each after three held
+       frames, so the held time must grow to about 4 us (see Start-up on the
+       page :doc:`amplifier`).
