@@ -797,9 +797,11 @@ Faults
      - Result on the schematic
    * - SD4 at a tenth of its width
      - ``tests/faults/switch_width_tenth.patch``
-     - OUT lags the sensor pulse, so SD4 never carries the peak current and
-       the swing stays inside 0.6 V. The settling row catches the fault, as
-       signoff reports for the entry ``switch_width_tenth_settle``.
+     - OUT lags the sensor pulse, so SD4 never carries the peak current, and
+       the mode-3 swing grows only from 0.563 to 0.635 V at ss_cold and stays
+       inside 0.6 V at the other corners. Signoff reports the fault caught by
+       ``swing`` (entry ``switch_width_tenth``) and by ``settle``, which reads
+       67.4 ns at slow_hot in mode 3 (entry ``switch_width_tenth_settle``).
    * - MRC four times longer
      - ``tests/faults/reset_length_x4.patch``
      - In modes 0 to 2 the next baseline leaves the band at 4 of 15 corner
