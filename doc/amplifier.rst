@@ -166,12 +166,12 @@ Every other level has a leg of its own.
 The PMOS reference MB3 has its own cascode MB3C, and the NMOS copies MB2 and
 MKN sit under cascodes at the density of MB1C, so every mirror device of IK
 and its sink works at the drain voltage of its reference. MKS and MKN are
-drawn in 12 fingers of the 16 um unit. A single 192 um NMOS carries 2.3% less
-than twelve 16 um units, because of the narrow-width effect, which is enough
-to move the baseline.
+drawn in 12 fingers of the 16 um unit. In an operating point with RST
+asserted, a single 192 um NMOS carried 2.3% less than twelve 16 um units,
+because of the narrow-width effect, which is enough to move the baseline.
 
 VCP hangs from a replica of MP1, so the PMOS cascode's source NP tracks IN
-about 40 mV above it at every corner, and MP2 keeps its margin from the
+about 40 mV above it at every corner in the same operating point, and MP2 keeps its margin from the
 lowest full-scale OUT to the highest OUT of the reset. VCN sits one Vgs of MB6
 above a replica of MN1.
 
@@ -425,9 +425,9 @@ The full-frame bench runs its frames twice in one ngspice run, which keeps the
 mismatch sample. The first run has the full input in its third frame and the
 second run has no input at all. Every figure that compares a full frame with
 an empty one takes the two runs at the same time, so the slow drift of the
-bias and of the refresh after the operating point cancels. A full frame and
-the frame before it in one run differ by that drift, about 1 to 2 mV of
-baseline in the first frames, which is a third of the band.
+bias and of the refresh after the operating point cancels. In runs of the
+netlist with empty frames only, the baseline still drifted by 1 to 2 mV from
+one frame to the next in the first frames, a third of the band.
 
 .. list-table::
    :header-rows: 1
@@ -757,7 +757,7 @@ closes the DC loops from OUT to IN and from VREFN to GN through noiseless
 1 GH inductors. A 1 Tohm resistor is not enough, because the off switches
 leak about 0.15 nA into IN at slow_hot.
 
-.. list-table:: Noise at slow_hot in mode 2, from ``python -m bagstrand.noise``
+.. list-table:: Noise at slow_hot in mode 2, from ``python -m bagstrand.noise`` of 2026-12-23
    :header-rows: 1
 
    * - Quantity
@@ -804,19 +804,28 @@ Faults
        67.4 ns at slow_hot in mode 3 (entry ``switch_width_tenth_settle``).
    * - MRC four times longer
      - ``tests/faults/reset_length_x4.patch``
-     - In modes 0 to 2 the next baseline leaves the band at 4 of 15 corner
-       items (up to 19.8 mV at slow_hot in mode 2), and signoff reports the
-       entry ``reset_length_x4_modes_0_to_2`` caught by
+     - In modes 0 to 2 the reset reads the frame length at 4 of 15 corner
+       items in the fault run of the signoff run of 2026-12-23, which
+       reports the entry ``reset_length_x4_modes_0_to_2`` caught by
        ``reset_modes_0_to_2``. The entry against the locked reset row stays
        on the pending list while mode 3 misses without the fault.
 
 Run time
 --------
 
-The csa configuration has 20 corner items and 160 sample items for most rows.
-On two cores its signoff run took 24 minutes 27 seconds for the rows and 56
-seconds for the faults, in the run of ``.ci/run`` on a fresh clone of main of
-2026-12-23 with only two cores given to it. That whole run, with the
-primitives, the oscillator, pytest and the set-up, took 28 minutes (1682 s).
-On 8 cores the csa run alone took 6 minutes 52 seconds of wall time and 52
-minutes of CPU.
+The csa configuration has 20 corner items and 160 sample items for most rows,
+and every amplifier bench runs at reltol 1e-5, which costs about 2.5 times
+the run time of the default tolerance on the transfer bench. The full bench
+runs its frames twice. In the run of ``.ci/run`` on a fresh clone of main of
+2026-12-23 with two cores given to it (``taskset``), the csa rows took
+4200 s and the whole run 4736 s (79 minutes), against the budget of 60
+minutes. That commit had three of the four fault entries, so the drawn
+version needs one fault run more, about 1.5 minutes on two cores. The same
+clone with six cores took 1688 s, and the final commit on six cores 1932 s
+(csa rows 1476 s, faults 197 s).
+
+The transfer bench takes close to half of the csa run's time (180 runs of 19
+frames), the full bench a fifth, the supply and 10-photon benches a quarter
+together. The two-core budget is therefore not met. The levers are fewer
+settling frames where the two-run comparison takes the drift out, and
+shorter transfer runs.
