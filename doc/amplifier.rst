@@ -508,9 +508,10 @@ current injection. The coupled gate follows IN, as it does after the refresh.
 Results
 -------
 
-These figures come from ``signoff run signoff/csa.toml`` of 2026-12-23 on the
-schematic. The supply is at 3.3 V, the other figures at each corner's supply.
-The phase margin is the fine reset loop's.
+These figures come from the amplifier's signoff run in ``.ci/run`` on a fresh
+clone of main of 2026-12-23, on the schematic. The supply is at 3.3 V, the
+other figures at each corner's supply. The phase margin is the fine reset
+loop's.
 
 .. list-table::
    :header-rows: 1
@@ -530,9 +531,9 @@ The phase margin is the fine reset loop's.
      - 0.514 / 0.517 / 0.534 / 0.518
      - 16.6 / 19.0 / 23.7 / 36.3
      - 20.9 / 26.1 / 26.6 / 202.2
-     - 38.3 / 32.0 / 33.8 / 21.7
+     - 38.2 / 32.0 / 33.8 / 21.7
      - 1 / 1 / 1 / 1
-     - 12.0 / 10.5 / 2.0 / 11.2
+     - 11.9 / 10.6 / 2.0 / 11.2
      - 50.9 / 51.3 / 52.0 / 51.9
      - 43.9 / 48.5 / 56.7 / 67.1
    * - slow_hot
@@ -540,9 +541,9 @@ The phase margin is the fine reset loop's.
      - 0.516 / 0.545 / 0.559 / 0.525
      - 18.7 / 21.3 / 26.9 / 45.3
      - 25.5 / 30.9 / 33.2 / 202.2
-     - 26.6 / 31.8 / 31.4 / 11.0
+     - 26.4 / 31.9 / 31.4 / 11.0
      - 1 / 1 / 1 / 1
-     - 19.5 / 6.6 / -4.3 / 23.0
+     - 19.8 / 6.6 / -4.4 / 23.1
      - 49.7 / 50.0 / 50.7 / 50.4
      - 42.8 / 48.0 / 56.7 / 65.9
    * - fast_cold
@@ -550,9 +551,9 @@ The phase margin is the fine reset loop's.
      - 0.476 / 0.490 / 0.502 / 0.504
      - 15.2 / 17.3 / 21.5 / 28.7
      - 12.9 / 22.9 / 20.9 / 202.2
-     - 35.3 / 32.7 / 33.5 / 30.7
+     - 35.5 / 32.7 / 33.5 / 30.7
      - 1 / 1 / 1 / 1
-     - 21.4 / 11.4 / 5.8 / 5.0
+     - 21.3 / 11.4 / 5.8 / 5.0
      - 52.9 / 53.3 / 54.0 / 54.0
      - 45.2 / 49.5 / 57.6 / 69.0
    * - ss_cold
@@ -560,9 +561,9 @@ The phase margin is the fine reset loop's.
      - 0.573 / 0.565 / 0.577 / 0.563
      - 15.2 / 17.3 / 21.2 / 26.5
      - 14.5 / 26.4 / 25.0 / 202.2
-     - 45.3 / 37.7 / 37.0 / 28.2
+     - 45.0 / 37.7 / 37.1 / 28.2
      - 1 / 1 / 1 / 1
-     - -3.3 / 4.7 / 0.6 / 5.3
+     - -3.4 / 4.9 / 0.6 / 5.3
      - 50.3 / 50.9 / 51.9 / 52.4
      - 40.1 / 44.3 / 52.2 / 63.6
    * - ff_hot
@@ -570,9 +571,9 @@ The phase margin is the fine reset loop's.
      - 0.454 / 0.474 / 0.484 / 0.473
      - 19.0 / 21.9 / 28.2 / 49.1
      - 23.3 / 19.7 / 30.2 / 202.2
-     - 14.9 / 19.0 / 21.0 / 10.5
+     - 14.7 / 19.0 / 21.0 / 10.5
      - 1 / 1 / 1 / 1
-     - 16.3 / 8.4 / 2.3 / 12.8
+     - 16.4 / 8.5 / 2.3 / 12.8
      - 51.3 / 51.4 / 51.7 / 51.3
      - 47.4 / 53.5 / 62.8 / 71.4
 
@@ -592,9 +593,9 @@ The phase margin is the fine reset loop's.
      - 0.526
      - 0.6
    * - Gain ratio, least
-     - 34.0
-     - 30.0
-     - 32.7
+     - 33.8
+     - 29.9
+     - 32.8
      - 18.9
      - 10
    * - Settle, largest (ns)
@@ -656,7 +657,7 @@ outside the band at the release.
    * - Burst of ten full frames, worst P1 against the empty run, typ
      - 0.25, 0.24, 0.73 and 7.63% of the full step in modes 0 to 3
    * - P1 mean after the release minus OUT before it (``reset.baseline_mv``)
-     - -29.0 to 24.0 mV
+     - -29.1 to 23.8 mV
 
 The pedestal (P1 mean minus P3 mean without input) comes from the integrating
 loop's settling after the release. The reset leaves IN a few millivolts from
