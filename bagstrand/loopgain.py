@@ -73,17 +73,6 @@ def sweep_frequencies():
 
 # Netlist
 
-def logical_lines(text):
-    """Lines with every continuation joined"""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] = f"{lines[-1]} {raw[1:].strip()}"
-        else:
-            lines.append(raw.rstrip())
-    return lines
-
-
 def positional(tokens):
     """Tokens before the first parameter assignment"""
     for index, token in enumerate(tokens):
@@ -120,7 +109,7 @@ def mos(tokens, model):
 
 def cut_copy(text, case):
     """The amplifier's subcircuit with its reset loop cut, renamed to the copy's name"""
-    lines = logical_lines(text)
+    lines = spice.logical_lines(text)
     start, end, ports = find_subckt(lines, CELL)
     unknown = sorted(set(ports) - set(PORTS))
     missing = sorted(set(PORTS) - set(ports))

@@ -83,17 +83,6 @@ class Roles:
     names: dict
 
 
-def logical_lines(text):
-    """Lines with their continuations joined"""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.rstrip())
-    return lines
-
-
 def is_call(line):
     return line.strip()[:1] in ("x", "X")
 
@@ -111,7 +100,7 @@ def read_amplifier(path):
     path = Path(path)
     if not path.is_file():
         raise NoiseError(f"the schematic netlist {path} is missing")
-    lines = logical_lines(path.read_text())
+    lines = spice.logical_lines(path.read_text())
     start = end = None
     for number, line in enumerate(lines):
         words = line.lower().split()

@@ -104,3 +104,14 @@ def figures(text):
         if match:
             values[match.group(1).lower()] = float(match.group(2))
     return values
+
+
+def logical_lines(text):
+    """Netlist lines with every continuation joined"""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] = f"{lines[-1]} {raw[1:].strip()}"
+        else:
+            lines.append(raw.rstrip())
+    return lines

@@ -165,3 +165,9 @@ def test_typical_margin_against_nodes(tmp_path):
     hand = values["v(xdut.np)"] - high.out - vdss
     assert values["v(out)"] == pytest.approx(high.out, abs=1e-9)
     assert margins.margin(vds, vdss) == pytest.approx(hand, abs=1e-3)
+
+
+def test_continuation_lines_are_joined():
+    text = "XM1 d g s b sg13_hv_nmos\n+ w=1u l=0.45u  \n* comment\nXM2 d g s b sg13_hv_pmos w=2u"
+    assert spice.logical_lines(text) == ["XM1 d g s b sg13_hv_nmos w=1u l=0.45u", "* comment",
+                                         "XM2 d g s b sg13_hv_pmos w=2u"]

@@ -321,11 +321,6 @@ def before_p4(wave, frame, levels):
     return wave.last_sample("v(p4)", frame.rise("p4"), levels.resting("p4", asserted=False))
 
 
-def before_reset(wave, frame, levels):
-    """Time just before RST starts to rise"""
-    return wave.last_sample("v(rst)", frame.rise("rst"), levels.resting("rst", asserted=False))
-
-
 def before_refresh_end(wave, frame, levels):
     """Time just before PRE starts to fall
 

@@ -151,21 +151,10 @@ def model(kind):
 
 
 # Read the netlist
-def logical_lines(text):
-    """Lines with their continuations joined"""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def subcircuits(text):
     """Body lines of each subcircuit, by lower-case name"""
     cells, name = {}, None
-    for line in logical_lines(text):
+    for line in spice.logical_lines(text):
         words = line.split()
         if not words:
             continue
