@@ -38,10 +38,10 @@ BRSTB rstb 0 v={vdd} - v(rst)
 BPRE pre 0 v=max(v(preframe), v(init))
 
 * Sensor: 150 fF and a 10 ns pulse at the start of P2
-* Frames: two settling frames, ten full frames, five empty frames and the P1 of one more. The second
+* Frames: one settling frame, ten full frames, five empty frames and the P1 of one more. The second
 * run repeats them with VSCALE at zero, so every frame meets an empty one of the same sample.
 VSCALE scale 0 1
-VCOUNT count 0 PWL(0 0 452.4n 0 453.4n 10000 2474.4n 10000 2475.4n 0)
+VCOUNT count 0 PWL(0 0 250.2n 0 251.2n 10000 2272.2n 10000 2273.2n 0)
 BPHOT photons 0 v=v(count) * v(scale)
 VWINDOW window 0 PULSE(0 1 {start + quarter} 0.1n 0.1n 9.9n {frame})
 CSEN in 0 150f
@@ -60,11 +60,11 @@ option numdgt=9
 save v(out) v(in) v(p1) v(p2) v(p3) v(p4) v(rst) v(rstc) v(pre) v(photons) v(mode) i(vsen) i(vdd)
 
 * Run the burst and the same frames without input
-* The last P1 runs from 3486.65 to 3536.2 ns.
-tran 0.1n 3541n 0 0.5n
+* The last P1 runs from 3284.45 to 3334.0 ns.
+tran 0.1n 3338.8n 0 0.5n
 wrdata csa_tran.txt v(out) v(in) v(p1) v(p2) v(p3) v(p4) v(rst) v(rstc) v(pre) v(photons) v(mode) i(vsen) i(vdd)
 alter vscale dc=0
-tran 0.1n 3541n 0 0.5n
+tran 0.1n 3338.8n 0 0.5n
 wrdata csa_empty.txt v(out) v(in) v(p1) v(p2) v(p3) v(p4) v(rst) v(rstc) v(pre) v(photons) v(mode) i(vsen) i(vdd)
 .endc
 .end

@@ -38,10 +38,10 @@ BRSTB rstb 0 v={vdd} - v(rst)
 BPRE pre 0 v=max(v(preframe), v(init))
 
 * Sensor: 150 fF and a 10 ns pulse at the start of P2
-* Frames: two settling frames, the full frame, and the P1 of the next frame. The second run repeats
+* Frames: one settling frame, the full frame, and the P1 of the next frame. The second run repeats
 * them with VSCALE at zero, so the full frame meets an empty one of the same sample at the same time.
 VSCALE scale 0 1
-VCOUNT count 0 PWL(0 0 452.4n 0 453.4n 10000 654.6n 10000 655.6n 0)
+VCOUNT count 0 PWL(0 0 250.2n 0 251.2n 10000 452.4n 10000 453.4n 0)
 BPHOT photons 0 v=v(count) * v(scale)
 VWINDOW window 0 PULSE(0 1 {start + quarter} 0.1n 0.1n 9.9n {frame})
 CSEN in 0 150f
@@ -60,19 +60,20 @@ option numdgt=9
 save v(out) v(in) v(p1) v(p2) v(p3) v(p4) v(rst) v(rstc) v(pre) v(photons) v(mode) i(vsen) i(vdd) v(xdut.gn) v(xdut.vrefn) v(xdut.pbias) v(ibias) v(xdut.vcp) v(xdut.vcn) v(xdut.vckp)
 
 * Run the full frame and write its waveform
-tran 0.1n 710n 0 0.5n
+tran 0.1n 507.8n 0 0.5n
 wrdata csa_tran.txt v(out) v(in) v(p1) v(p2) v(p3) v(p4) v(rst) v(rstc) v(pre) v(photons) v(mode) i(vsen) i(vdd) v(xdut.gn) v(xdut.vrefn) v(xdut.pbias) v(ibias) v(xdut.vcp) v(xdut.vcn) v(xdut.vckp)
 
 * Check swing and settling with meas
-* The full frame's P1 runs from 453.65 to 503.2 ns, the sensor pulse starts at 503.95 ns, RST rises
-* at 609.1 ns and falls at 653.6 ns, and the next P1 runs from 655.85 to 705.4 ns.
-meas tran full_p1 avg v(out) from=453.7n to=502.8n
-meas tran full_low min v(out) from=504.2n to=608.8n
-meas tran full_final find v(out) at=608.8n
-meas tran full_after avg v(out) from=655.9n to=705.0n
+* The full frame's P1 runs from 251.45 to 301.0 ns, the sensor pulse starts at 301.75 ns, P4 and PRE
+* rise at 403.15 ns, RST rises at 406.65 ns and falls at 451.4 ns, and the next P1 runs from 453.65 to
+* 503.2 ns. The final value is OUT just before P4 rises.
+meas tran full_p1 avg v(out) from=251.5n to=300.6n
+meas tran full_low min v(out) from=302.0n to=403.1n
+meas tran full_final find v(out) at=403.1n
+meas tran full_after avg v(out) from=453.7n to=502.8n
 let meas_swing_v = full_p1 - full_low
 let band = 0.01 * (full_p1 - full_final)
-let window = (time gt 504.0e-9) * (time lt 608.8e-9)
+let window = (time gt 301.80e-9) * (time lt 403.10e-9)
 let outside = window * (abs(v(out) - full_final) gt band)
 let last_out = vecmax(time * outside)
 let next_in = vecmin(time + (time le last_out))
@@ -81,7 +82,7 @@ meas tran out_next find v(out) at=$&next_in
 let error_last = abs(out_last - full_final)
 let error_next = abs(out_next - full_final)
 let settled = last_out + (next_in - last_out) * (error_last - band) / (error_last - error_next)
-let meas_settle_ns = (settled - 503.95e-9) * 1e9
+let meas_settle_ns = (settled - 301.75e-9) * 1e9
 echo "meas_swing_v = $&meas_swing_v"
 echo "meas_settle_ns = $&meas_settle_ns"
 let after_mean = full_after
@@ -90,20 +91,27 @@ let full_trace = v(out)
 
 * Run the same frames without input
 alter vscale dc=0
-tran 0.1n 710n 0 0.5n
+tran 0.1n 507.8n 0 0.5n
 wrdata csa_empty.txt v(out) v(in) v(p1) v(p2) v(p3) v(p4) v(rst) v(rstc) v(pre) v(photons) v(mode) i(vsen) i(vdd) v(xdut.gn) v(xdut.vrefn) v(xdut.pbias) v(ibias) v(xdut.vcp) v(xdut.vcn) v(xdut.vckp)
 
 * Compare the reset and the next baseline with the empty run
-* On the 0.1 ns grid the reset runs from sample 6091, after RST's rise, to sample 6531, before the
+* On the 0.1 ns grid the reset runs from sample 4069, after RST's rise, to sample 4509, before the
 * release edge starts.
-meas tran empty_after avg v(out) from=655.9n to=705.0n
+meas tran empty_after avg v(out) from=453.7n to=502.8n
 let meas_memory_mv = (tran1.after_mean - empty_after) * 1e3
 echo "meas_memory_mv = $&meas_memory_mv"
 linearize v(out)
-let apart = abs(tran2.full_trace[6091,6531] - v(out)[6091,6531]) gt tran1.band
+let error = abs(tran2.full_trace[4069,4509] - v(out)[4069,4509])
+let apart = error gt tran1.band
 let count = vector(441)
 let last_apart = vecmax(count * apart)
-let meas_reset_ns = (last_apart + 1) * 0.1 + 0.15
+
+* Interpolate the band crossing between the last sample apart and the next
+let next_sample = last_apart + 1 - (last_apart ge 440)
+let error_apart = error[last_apart]
+let error_next = error[next_sample]
+let fraction = (error_apart - tran1.band) / (error_apart - error_next + (error_apart eq error_next))
+let meas_reset_ns = (last_apart + fraction) * 0.1 + 0.15
 if abs(tran3.meas_memory_mv) gt tran1.band * 1e3
   let meas_reset_ns = 202.2
 end

@@ -38,8 +38,8 @@ BRSTB rstb 0 v={vdd} - v(rst)
 BPRE pre 0 v=max(v(preframe), v(init))
 
 * Sensor: 150 fF and a 10 ns pulse at the start of P2
-* Frames: three settling frames, empty, and 10 photons
-VPHOTONS photons 0 PWL(0 0 856.8n 0 857.8n 10)
+* Frames: one settling frame, empty, and 10 photons
+VPHOTONS photons 0 PWL(0 0 452.4n 0 453.4n 10)
 VWINDOW window 0 PULSE(0 1 {start + quarter} 0.1n 0.1n 9.9n {frame})
 CSEN in 0 150f
 BSEN 0 sensor i=v(photons) * {photon_charge} / 10n * v(window)
@@ -55,7 +55,7 @@ save v(out) v(in) v(p1) v(p2) v(p3) v(p4) v(rst) v(rstc) v(pre) v(photons) v(mod
 * Cap the time step at 1 ns
 * The CDS amplitudes and the supply means move by under 0.3% against a 0.5 ns cap, and a run takes about
 * a fifth less time.
-tran 0.1n 1059n 0 1n
+tran 0.1n 654.6n 0 1n
 
 * Write the waveform for the measure code
 set wr_singlescale
@@ -64,11 +64,11 @@ option numdgt=9
 wrdata csa_tran.txt v(out) v(in) v(p1) v(p2) v(p3) v(p4) v(rst) v(rstc) v(pre) v(photons) v(mode) i(vsen) i(vdd)
 
 * Check the ten-photon output with meas
-meas tran cds0_p1 avg v(out) from=655.9n to=705.0n
-meas tran cds0_p3 avg v(out) from=757.0n to=806.1n
+meas tran cds0_p1 avg v(out) from=251.5n to=300.6n
+meas tran cds0_p3 avg v(out) from=352.6n to=401.7n
 let cds0 = cds0_p1 - cds0_p3
-meas tran cds10_p1 avg v(out) from=858.1n to=907.2n
-meas tran cds10_p3 avg v(out) from=959.2n to=1008.3n
+meas tran cds10_p1 avg v(out) from=453.7n to=502.8n
+meas tran cds10_p3 avg v(out) from=554.8n to=603.9n
 let cds10 = cds10_p1 - cds10_p3
 let meas_out10_v = cds10 - cds0
 echo "meas_out10_v = $&meas_out10_v"

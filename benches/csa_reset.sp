@@ -38,7 +38,7 @@ BRSTB rstb 0 v={vdd} - v(rst)
 BPRE pre 0 v=max(v(preframe), v(init))
 
 * Sensor: 150 fF and a 10 ns pulse at the start of P2
-* Frames: three settling frames, and two empty frames, the second up to the end of its P2
+* Frames: one settling frame, and two empty frames, the second up to the end of its P2
 VPHOTONS photons 0 PWL(0 0)
 VWINDOW window 0 PULSE(0 1 {start + quarter} 0.1n 0.1n 9.9n {frame})
 CSEN in 0 150f
@@ -52,7 +52,7 @@ CLOAD out 0 200f
 .control
 set num_threads=1
 save v(out) v(in) v(p1) v(p2) v(p3) v(p4) v(rst) v(rstc) v(pre) v(photons) v(mode) i(vsen) i(vdd)
-tran 0.1n 960n 0 0.5n
+tran 0.1n 555.6n 0 0.5n
 
 * Write the waveform for the measure code
 set wr_singlescale
@@ -61,9 +61,9 @@ option numdgt=9
 wrdata csa_tran.txt v(out) v(in) v(p1) v(p2) v(p3) v(p4) v(rst) v(rstc) v(pre) v(photons) v(mode) i(vsen) i(vdd)
 
 * Check the baseline with meas
-* The first empty frame starts to release RST at 855.55 ns, and the second one's P1 runs from 858.05 to 907.6 ns.
-meas tran before find v(out) at=855.54n
-meas tran second_p1 avg v(out) from=858.1n to=907.5n
+* The first empty frame starts to release RST at 451.15 ns, and the second one's P1 runs from 453.65 to 503.2 ns.
+meas tran before find v(out) at=451.14n
+meas tran second_p1 avg v(out) from=453.7n to=503.1n
 let meas_baseline_mv = (second_p1 - before) * 1e3
 echo "meas_baseline_mv = $&meas_baseline_mv"
 .endc

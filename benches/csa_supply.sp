@@ -37,8 +37,8 @@ BRSTB rstb 0 v={vdd} - v(rst)
 BPRE pre 0 v=max(v(preframe), v(init))
 
 * Sensor: 150 fF and a 10 ns pulse at the start of P2
-* Frames: three settling frames, empty, and full input, up to the next P1
-VPHOTONS photons 0 PWL(0 0 937.6n 0 938.6n 10000)
+* Frames: one settling frame, empty, and full input, up to the next P1
+VPHOTONS photons 0 PWL(0 0 492.8n 0 493.8n 10000)
 VWINDOW window 0 PULSE(0 1 {start + quarter} 0.1n 0.1n 9.9n {frame})
 CSEN in 0 150f
 BSEN 0 sensor i=v(photons) * {photon_charge} / 10n * v(window)
@@ -54,7 +54,7 @@ save v(out) v(in) v(p1) v(p2) v(p3) v(p4) v(rst) v(rstc) v(pre) v(photons) v(mod
 * Cap the time step at 1 ns
 * The CDS amplitudes and the supply means move by under 0.3% against a 0.5 ns cap, and a run takes about
 * a fifth less time.
-tran 0.1n 1163n 0 1n
+tran 0.1n 718.2n 0 1n
 
 * Write the waveform for the measure code
 set wr_singlescale
@@ -63,10 +63,10 @@ option numdgt=9
 wrdata csa_tran.txt v(out) v(in) v(p1) v(p2) v(p3) v(p4) v(rst) v(rstc) v(pre) v(photons) v(mode) i(vsen) i(vdd)
 
 * Check the supply means with meas
-* The empty frame runs from 716.45 to 938.85 ns with its P1 to 765.5 ns, the full frame to 1161.25 ns.
-meas tran empty_p1 avg i(vdd) from=716.5n to=765.4n
-meas tran empty_frame avg i(vdd) from=716.45n to=938.85n
-meas tran full_frame avg i(vdd) from=938.85n to=1161.25n
+* The empty frame runs from 271.65 to 494.05 ns with its P1 to 320.7 ns, the full frame to 716.45 ns.
+meas tran empty_p1 avg i(vdd) from=271.7n to=320.6n
+meas tran empty_frame avg i(vdd) from=271.65n to=494.05n
+meas tran full_frame avg i(vdd) from=494.05n to=716.45n
 let currents = vector(3)
 let currents[0] = empty_p1
 let currents[1] = empty_frame

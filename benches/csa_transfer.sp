@@ -38,8 +38,8 @@ BRSTB rstb 0 v={vdd} - v(rst)
 BPRE pre 0 v=max(v(preframe), v(init))
 
 * Sensor: 150 fF and a 10 ns pulse at the start of P2
-* Frames: three settling frames, then 16 counts from 0 to 10^4 photons, one per frame
-VPHOTONS photons 0 PWL(0 0 856.8n 0 857.8n 1 1059.0n 1 1060.0n 2 1261.2n 2 1262.2n 5 1463.4n 5 1464.4n 10 1665.6n 10 1666.6n 20 1867.8n 20 1868.8n 50 2070.0n 50 2071.0n 100 2272.2n 100 2273.2n 200 2474.4n 200 2475.4n 500 2676.6n 500 2677.6n 1000 2878.8n 1000 2879.8n 2000 3081.0n 2000 3082.0n 4000 3283.2n 4000 3284.2n 6000 3485.4n 6000 3486.4n 8000 3687.6n 8000 3688.6n 10000)
+* Frames: one settling frame, then 16 counts from 0 to 10^4 photons, one per frame
+VPHOTONS photons 0 PWL(0 0 452.4n 0 453.4n 1 654.6n 1 655.6n 2 856.8n 2 857.8n 5 1059.0n 5 1060.0n 10 1261.2n 10 1262.2n 20 1463.4n 20 1464.4n 50 1665.6n 50 1666.6n 100 1867.8n 100 1868.8n 200 2070.0n 200 2071.0n 500 2272.2n 500 2273.2n 1000 2474.4n 1000 2475.4n 2000 2676.6n 2000 2677.6n 4000 2878.8n 4000 2879.8n 6000 3081.0n 6000 3082.0n 8000 3283.2n 8000 3284.2n 10000)
 VWINDOW window 0 PULSE(0 1 {start + quarter} 0.1n 0.1n 9.9n {frame})
 CSEN in 0 150f
 BSEN 0 sensor i=v(photons) * {photon_charge} / 10n * v(window)
@@ -55,7 +55,7 @@ save v(out) v(in) v(p1) v(p2) v(p3) v(p4) v(rst) v(rstc) v(pre) v(photons) v(mod
 * Cap the time step at 1 ns
 * The CDS amplitudes and the supply means move by under 0.3% against a 0.5 ns cap, and a run takes about
 * a fifth less time.
-tran 0.1n 3890n 0 1n
+tran 0.1n 3485.6n 0 1n
 
 * Write the waveform for the measure code
 set wr_singlescale
@@ -64,18 +64,18 @@ option numdgt=9
 wrdata csa_tran.txt v(out) v(in) v(p1) v(p2) v(p3) v(p4) v(rst) v(rstc) v(pre) v(photons) v(mode) i(vsen) i(vdd)
 
 * Check the gain ratio with meas
-* Frame k starts at 49 + 202.2 k ns, and the counts 0, 20, 8000 and 10000 are frames 3, 8, 17 and 18.
-meas tran cds0_p1 avg v(out) from=655.9n to=705.0n
-meas tran cds0_p3 avg v(out) from=757.0n to=806.1n
+* Frame k starts at 49 + 202.2 k ns, and the counts 0, 20, 8000 and 10000 are frames 1, 6, 15 and 16.
+meas tran cds0_p1 avg v(out) from=251.5n to=300.6n
+meas tran cds0_p3 avg v(out) from=352.6n to=401.7n
 let cds0 = cds0_p1 - cds0_p3
-meas tran cds20_p1 avg v(out) from=1666.9n to=1716.0n
-meas tran cds20_p3 avg v(out) from=1768.0n to=1817.2n
+meas tran cds20_p1 avg v(out) from=1262.5n to=1311.6n
+meas tran cds20_p3 avg v(out) from=1363.6n to=1412.8n
 let cds20 = cds20_p1 - cds20_p3
-meas tran cds8000_p1 avg v(out) from=3486.7n to=3535.9n
-meas tran cds8000_p3 avg v(out) from=3587.8n to=3637.0n
+meas tran cds8000_p1 avg v(out) from=3082.3n to=3131.5n
+meas tran cds8000_p3 avg v(out) from=3183.4n to=3232.6n
 let cds8000 = cds8000_p1 - cds8000_p3
-meas tran cds10000_p1 avg v(out) from=3688.9n to=3738.1n
-meas tran cds10000_p3 avg v(out) from=3790.0n to=3839.2n
+meas tran cds10000_p1 avg v(out) from=3284.5n to=3333.7n
+meas tran cds10000_p3 avg v(out) from=3385.6n to=3434.8n
 let cds10000 = cds10000_p1 - cds10000_p3
 let meas_gain_ratio = ((cds20 - cds0) / 20) / ((cds10000 - cds8000) / 2000)
 echo "meas_gain_ratio = $&meas_gain_ratio"

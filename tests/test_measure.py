@@ -989,14 +989,22 @@ def test_estimate_without_full_frame(tmp_path, capsys):
     refused(capsys, path, "reset", "--expect-swing", SWING, match="full input")
 
 
-@pytest.mark.parametrize("frames", [
-    [Frame(), Frame(photons=FULL, step=0.5), Frame()],
-    [Frame(), Frame(photons=10, step=0.004), Frame(photons=FULL, step=0.5), Frame()],
+@pytest.mark.parametrize("frames, match", [
+    ([Frame(photons=FULL, step=0.5), Frame(), Frame()], "complete measured frame with the full input"),
+    ([Frame(), Frame(photons=10, step=0.004), Frame(photons=FULL, step=0.5), Frame()], "without input before it"),
 ])
-def test_frame_order_needed_by_full(tmp_path, capsys, frames):
+def test_frame_order_needed_by_full(tmp_path, capsys, frames, match):
     bench = Bench(frames)
     bench.reference = without_input(bench, [Frame() for _ in frames])
-    refused(capsys, write_runs(tmp_path, bench), "full", "--expect-swing", SWING, match="without input before it")
+    refused(capsys, write_runs(tmp_path, bench), "full", "--expect-swing", SWING, match=match)
+
+
+def test_one_settling_frame_is_enough_for_full(tmp_path, capsys):
+    frames = [Frame(), Frame(photons=FULL, step=0.5), Frame()]
+    bench = Bench(frames)
+    bench.reference = without_input(bench, [Frame() for _ in frames])
+    assert run(write_runs(tmp_path, bench), "full", "--expect-swing", SWING) == 0
+    assert "swing_v = " in capsys.readouterr().out
 
 
 def test_bad_estimate(tmp_path, capsys):
