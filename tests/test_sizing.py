@@ -184,12 +184,12 @@ def test_boost_at_the_coarse_diode_density():
 
 
 def test_bias_widths_from_the_current_ratios():
-    # 200 um x 1.25/35 = 7.14 um, 30/2.5 = 12 units of 16 um, and the drawn 8 um replica gives 31.25 uA
+    # 200 um x 1.25/35 = 7.14 um, 30/2.5 = 12 units of 16 um, and the drawn 7.14 um replica gives 35 uA
     result = derive.derive_bias(csa.DESIGN, csa.pinned_sizes())
     assert result["mb7"] == pytest.approx(7.14286, rel=1e-4)
     assert result["mks"] == pytest.approx(192.0)
     assert result["mkn"] == pytest.approx(192.0)
-    assert result["input"] == pytest.approx(31.25e-6, rel=1e-3)
+    assert result["input"] == pytest.approx(35.01e-6, rel=1e-3)
     assert result["ik"] == pytest.approx(30e-6)
 
 
@@ -393,9 +393,9 @@ def test_ik_mismatch_of_the_four_devices():
     assert parts["MB2"] == pytest.approx(0.1361e-6, rel=2e-3, abs=0)
     assert sigma == pytest.approx(0.1724e-6, rel=2e-3, abs=0)
 
-    # Scale the four areas by 0.1724/0.2 to meet the budget
+    # Scale W and L of the four by 0.1724/0.2, and so their areas by its square, to meet the budget
     result = derive.derive_units({"typ": data}, csa.DESIGN, csa.pinned_sizes(), mismatch)
-    assert result["scale"] ** 2 == pytest.approx(0.1724 / 0.2, rel=2e-3)
+    assert result["scale"] == pytest.approx(0.1724 / 0.2, rel=2e-3)
     assert result["ik_ratio"] == pytest.approx(12.0)
 
 
@@ -554,7 +554,7 @@ MB14 vckp vckp ckx ckx sg13_hv_pmos w=32u l=1u
 MB12 vckp nbias vss vss sg13_hv_nmos w=4u l=4u
 CCK vckp vdd cap_cmim w=18.26u l=18.26u
 MB5 vrefn pbias vdd vdd sg13_hv_pmos w=8u l=4u
-MB7 vrefn vrefn vss vss sg13_hv_nmos w=8u l=0.6u
+MB7 vrefn vrefn vss vss sg13_hv_nmos w=7.14u l=0.6u
 CVR vrefn vss cap_cmim w=57.74u l=57.74u
 MP1 np in vdd vdd sg13_hv_pmos w=160u l=0.6u
 MP2 out vcp np vdd sg13_hv_pmos w=80u l=0.6u

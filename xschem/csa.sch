@@ -206,7 +206,7 @@ N -80 -170 -80 -20 {}
 N -80 -20 -80 130 {}
 N -80 -20 -40 -20 {}
 C {lab_pin.sym} -40 -20 0 1 {name=l271 sig_type=std_logic lab=vrefn}
-C {sg13g2_pr/sg13_hv_nmos.sym} -100 160 0 0 {name=MB7 l=0.6u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -100 160 0 0 {name=MB7 l=0.6u w=7.14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N -120 160 -160 160 {}
 C {lab_pin.sym} -160 160 0 0 {name=l272 sig_type=std_logic lab=vrefn}
 N -80 160 10 160 {}

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from bagstrand import spice
-from bagstrand.sizing import csa, derive, devices, margins, report
+from bagstrand.sizing import csa, derive, devices, margins, mismatch, report
 from bagstrand.sizing.devices import KitError
 
 
@@ -39,7 +39,7 @@ def main(argv=None):
     design = csa.DESIGN
 
     try:
-        mismatch = devices.mismatch_coefficients()
+        coefficients = devices.mismatch_coefficients()
         sizes = csa.pinned_sizes(design)
 
         # Characterise reference devices
@@ -49,16 +49,20 @@ def main(argv=None):
 
         # Derive each size beside the frozen rest
         progress("Deriving sizes beside the frozen design")
-        derived = derive.derive(datas, design, sizes, mismatch, report=progress)
+        derived = derive.derive(datas, design, sizes, coefficients, report=progress)
         p4 = derived["p4"]["value"]
-        first = {name: csa.evaluate_corner(data, design, sizes, mismatch, p4)[0] for name, data in datas.items()}
+        first = {name: csa.evaluate_corner(data, design, sizes, coefficients, p4)[0] for name, data in datas.items()}
 
         # Run the design's devices with their noise
         progress("Running the design's devices")
         benches = {name: csa.picked_bench(design, sizes, first[name]) for name in datas}
         checked = run_corners(benches, out / "picked")
-        results = {name: csa.evaluate_corner(data, design, sizes, mismatch, p4) for name, data in checked.items()}
+        results = {name: csa.evaluate_corner(data, design, sizes, coefficients, p4) for name, data in checked.items()}
         picks = derive.picked(design, sizes, derived, results)
+
+        # Estimate IK against its sink device by device
+        estimates = {name: mismatch.estimate(data, design, sizes, coefficients) for name, data in datas.items()}
+        designed = {name: mismatch.estimate(data, design, sizes, coefficients) for name, data in checked.items()}
 
         # Run the drawn amplifier for its saturation margins
         progress("Running the drawn amplifier for the saturation margins")
@@ -71,6 +75,7 @@ def main(argv=None):
     print(report.operating_tables(results))
     print(report.mode_tables(results, design, sizes))
     print(report.mirror_tables(results, design, sizes))
+    print(mismatch.tables(estimates, designed))
     print(report.device_tables(design, sizes, results))
     print(report.picked_table(picks))
     print(report.check_table(first, results))

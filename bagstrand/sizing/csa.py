@@ -77,9 +77,8 @@ DESIGN = {
     "mb3_w": 16.0, "mb3_l": 4.0,     # PMOS unit of pbias
     "mb3c_w": 10.67, "mb3c_l": 0.6,  # its cascode, gate on vckp
     "mb5_w": 8.0, "mb5_l": 4.0,      # PMOS half unit into the refresh level
-    # MB7 is drawn wider than half an MN1 finger, because the refresh switch and its dummy leave GN about
-    # 25 mV above VREFN, which lifts the branch from the mirror's 31 uA to its 35 uA
-    "mb7_w": 8.0, "mb7_l": 0.6,      # refresh level vrefn
+    # MB7 is half an MN1 finger, since the refresh switch and its dummy leave GN within a millivolt of VREFN
+    "mb7_w": 7.14, "mb7_l": 0.6,     # refresh level vrefn
     "mb8_w": 8.0, "mb8_l": 4.0,      # NMOS half unit into the vcp stack
     "mb9_w": 5.71, "mb9_l": 0.6,     # replica of MP1 at its current density
     "mb4_w": 5.71, "mb4_l": 0.6,     # second diode of the vcp stack, well on VDD

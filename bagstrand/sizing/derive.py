@@ -214,7 +214,8 @@ def derive_units(datas, design, sizes, mismatch):
     """Area scale of the bias units and the IK devices that brings sigma(dI) to its budget"""
     sigmas = {name: csa.ik_mismatch(data, design, sizes, mismatch)[0] for name, data in datas.items()}
     corner = max(sigmas, key=sigmas.get)
-    scale = math.sqrt(sigmas[corner] / design["mismatch_max"])
+    # Scale W and L alike, so the area grows with the square of the ratio, since sigma falls as 1/sqrt(area)
+    scale = sigmas[corner] / design["mismatch_max"]
     return {"sigma": sigmas[corner], "corner": corner, "scale": scale,
             "ik_ratio": csa.mirror_ratio(sizes, "mks", "mb3"), "sink_ratio": csa.mirror_ratio(sizes, "mkn", "mb1")}
 
@@ -377,7 +378,7 @@ def picked(design, sizes, derived, results):
         ("MB1C", pinned(sizes, "mb1c"), "-", "out10_spread",
          f"cascode diode above MB1, ibias pin at {typ['sink_cascode_gate']:.2f} V at typ"),
         ("MB7", pinned(sizes, "mb7"), mos(derived["bias"]["mb7"], sizes["mb7_l"]), "settle",
-         f"MN1 carries {derived['bias']['input'] * 1e6:.1f} uA by ratio, the refresh injection lifts it to about 35 uA"),
+         f"MN1 carries {derived['bias']['input'] * 1e6:.1f} uA by ratio, GN sits within a millivolt of VREFN"),
         ("RCP RCN", " ".join(dict.fromkeys(pinned(sizes, key) for key in ("rcp", "rcn"))), "-", "settle",
          "rppd filters of vcp and vcn, W/L"),
     ]
