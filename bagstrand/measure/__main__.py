@@ -11,6 +11,7 @@ from bagstrand.measure.waveform import WaveformError, read
 
 DATA = "csa_tran.txt"
 REFERENCE = "csa_empty.txt"
+SCHEMATIC = Path(__file__).resolve().parents[2] / "build" / "xschem" / "csa.spice"
 
 
 def _parser():
@@ -24,6 +25,9 @@ def _parser():
                              f"{REFERENCE} beside the data file by default")
     parser.add_argument("--expect-swing", type=float, metavar="V",
                         help="full step from the sizing estimate, required by the full and supply benches")
+    parser.add_argument("--netlist", type=Path, default=SCHEMATIC,
+                        help="netlist whose injection capacitors the inject bench reads, the project's schematic "
+                             "by default")
     return parser
 
 
@@ -46,7 +50,8 @@ def main(arguments=None):
     try:
         wave = read(data, columns)
         empty = read(reference, columns) if args.bench in csa.REFERENCED else None
-        figures = csa.measure(args.bench, wave, swing, empty)
+        drawn = csa.drawn_capacitances(args.netlist, csa.kit_models()) if args.bench == "inject" else None
+        figures = csa.measure(args.bench, wave, swing, empty, drawn)
     except (WaveformError, csa.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,14 +1,16 @@
 """CSA bench figures"""
 
 import math
+import re
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
-from bagstrand import physics
+from bagstrand import physics, spice
 from bagstrand.measure.waveform import crossings, settled_since
 
-BENCHES = ("full", "transfer", "mc10", "supply", "reset", "burst", "startup")
+BENCHES = ("full", "transfer", "mc10", "supply", "reset", "burst", "startup", "inject")
 REFERENCED = ("full", "burst")
 PHASES = ("p1", "p2", "p3", "p4", "rst", "rstc", "pre")
 COLUMNS = ("v(out)", "v(in)", *(f"v({phase})" for phase in PHASES), "v(photons)", "v(mode)", "i(vsen)", "i(vdd)")
@@ -32,6 +34,18 @@ BURST_FULL = 10
 BURST_EMPTY = 5
 SENSOR = "|i(vsen)|"
 SUPPLY = "-i(vdd)"
+
+# Label, instance and enable of each injection capacitor
+CAPACITORS = (("50", "XC50", "v(en50)"), ("500", "XC500", "v(en500)"))
+INJECTION = ("v(inj)", *(enable for _, _, enable in CAPACITORS))
+INJECTION_STEP = 1.2
+STEP_TOLERANCE = 1e-3
+STEP_ALIGNMENT = 1e-9
+BRACKET = 0.15
+SUBCIRCUIT = "csa"
+MIM = "cap_cmim"
+MIM_CORNER = "cap_typ"
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
 class MeasureError(ValueError):
@@ -94,7 +108,11 @@ class Run:
 
 def columns(bench):
     """Columns that the files of a bench must hold"""
-    return COLUMNS + NODES if bench == "full" else COLUMNS
+    if bench == "full":
+        return COLUMNS + NODES
+    if bench == "inject":
+        return COLUMNS + INJECTION
+    return COLUMNS
 
 
 def phase_levels(wave):
@@ -631,19 +649,188 @@ def measure_reset(run, reference):
     return [("baseline_mv", (p1_mean(wave, second) - release) * 1e3)]
 
 
+def spice_number(text):
+    """Number with an optional SPICE scale suffix"""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?", text.strip().lower())
+    if not found:
+        raise MeasureError(f"{text!r} is not a SPICE number")
+    return float(found.group(1)) * SCALES.get(found.group(2), 1.0)
+
+
+def mim_terms(models):
+    """Area and perimeter capacitance of the kit's cap_cmim at the typical corner, in F/um2 and F/um
+
+    The area term is cap_carea of the corner library's cap_typ section, and the perimeter term is CJSW
+    of the cmim_core model, which cap_cmim calls with its sides in um.
+    """
+    corners, cards = Path(models) / "cornerCAP.lib", Path(models) / "capacitors_mod.lib"
+    for path in (corners, cards):
+        if not path.is_file():
+            raise MeasureError(f"the kit file {path} is missing")
+
+    # Read cap_carea of the typical section
+    section = re.search(rf"^\.lib\s+{MIM_CORNER}\s*$(.*?)^\.endl\b", corners.read_text(),
+                        re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    area = section and re.search(r"^\.param\s+cap_carea\s*=\s*(\S+)\s*$", section.group(1),
+                                 re.IGNORECASE | re.MULTILINE)
+    if not area:
+        raise MeasureError(f"{corners} sets no cap_carea in its {MIM_CORNER} section")
+
+    # Read the perimeter term of the core model
+    model = re.search(r"^\.model\s+cmim_core\s+c\s*\((.*?)\)", cards.read_text(),
+                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    terms = {}
+    if model:
+        terms = {name.lower(): value for name, value in re.findall(r"(\w+)\s*=\s*([^\s)]+)", model.group(1))}
+    if terms.get("cj", "").lower() != "cap_carea" or "cjsw" not in terms:
+        raise MeasureError(f"{cards} holds no cmim_core model with CJ = cap_carea and a CJSW")
+    return spice_number(area.group(1)), spice_number(terms["cjsw"])
+
+
+def drawn_capacitances(netlist, models):
+    """Capacitance of each injection capacitor from its drawn sides and the kit's terms, in F"""
+    path = Path(netlist)
+    if not path.is_file():
+        raise MeasureError(f"the netlist {path} is missing")
+    inside, calls = False, {}
+    for line in spice.logical_lines(path.read_text()):
+        words = line.split()
+        if [word.lower() for word in words[:2]] == [".subckt", SUBCIRCUIT]:
+            inside = True
+        elif inside and words and words[0].lower() == ".ends":
+            break
+        elif inside and words:
+            calls[words[0].upper()] = words
+    area, edge = mim_terms(models)
+
+    # Sum the area and perimeter terms of each instance
+    drawn = {}
+    for label, name, _ in CAPACITORS:
+        words = calls.get(name)
+        if words is None:
+            raise MeasureError(f"the subcircuit {SUBCIRCUIT} in {path} has no instance {name}")
+        parameters = {key.lower(): value for key, _, value in (word.partition("=") for word in words if "=" in word)}
+        cell = [word for word in words if "=" not in word][-1]
+        if cell.lower() != MIM or "w" not in parameters or "l" not in parameters:
+            raise MeasureError(f"{name} in {path} is not a {MIM} with w and l")
+        width, length = (spice_number(parameters[key]) * 1e6 for key in ("w", "l"))
+        multiplier = spice_number(parameters.get("m", "1"))
+        drawn[label] = multiplier * (area * width * length + 2 * edge * (width + length))
+    return drawn
+
+
+def kit_models():
+    """Folder of the kit's ngspice models"""
+    return spice.kit_folder(MeasureError) / "libs.tech" / "ngspice" / "models"
+
+
+def over_frame(wave, frame, column, supply):
+    """State of a control line from P1 to P3, True when asserted and False when low"""
+    values = wave.segment(column, frame.rise("p1"), frame.fall("p3"))[1]
+    if values.min() >= (1 - RESTING) * supply:
+        return True
+    if values.max() <= RESTING * supply:
+        return False
+    raise MeasureError(f"{column[2:-1]} moves between {values.min():.4g} and {values.max():.4g} V from P1 to P3 "
+                       f"of {frame}")
+
+
+def check_step(wave, frame):
+    """INJ step of an injection frame, 1.2 V at the start of P2"""
+    start = wave.mean("v(inj)", frame.rise("p1"), frame.fall("p1"))
+    step = wave.mean("v(inj)", frame.rise("p3"), frame.fall("p3")) - start
+    band = STEP_TOLERANCE * INJECTION_STEP
+    if abs(start) > band or abs(step - INJECTION_STEP) > band:
+        raise MeasureError(f"INJ runs from {start:.5g} to {start + step:.5g} V in {frame}, where the drawn "
+                           f"charge takes a step from 0 to {INJECTION_STEP} V")
+    rises = wave.crossings("v(inj)", start + step / 2, rising=True)
+    rises = rises[(rises > frame.fall("p1")) & (rises < frame.rise("p3"))]
+    if rises.size != 1 or abs(rises[0] - frame.rise("p2")) > STEP_ALIGNMENT:
+        raise MeasureError(f"INJ does not step once within {STEP_ALIGNMENT * 1e9:.0f} ns of the start of P2 "
+                           f"in {frame}")
+
+
+def sensor_charge(wave, frame):
+    stop = wave.stop if frame.end is None else frame.end
+    return wave.integral(SENSOR, frame.start, stop)
+
+
+def equivalent_charge(label, step, drawn, points, photon):
+    """Charge that the sensor transfer needs for a CDS, on the line between two counts
+
+    Past either count the line is extended. Because the transfer compresses, an extended reading lies
+    past that count whenever the true charge does, so counts 5% or more from the drawn charge keep the
+    verdict right.
+    """
+    count = drawn / photon
+    below = [number for number in points if number <= count]
+    above = [number for number in points if number > count]
+    if not below or not above:
+        side = "below" if not below else "above"
+        raise MeasureError(f"no sensor frame lies {side} the {label} fF capacitor's drawn charge of "
+                           f"{count:.1f} photons")
+    nearest = (max(below), min(above))
+    if any(abs(number / count - 1) > BRACKET for number in nearest):
+        raise MeasureError(f"the sensor counts nearest the {label} fF capacitor's drawn charge of {count:.1f} "
+                           f"photons are {nearest[0]} and {nearest[1]}, and one lies more than {BRACKET:.0%} away")
+    low, high = points[nearest[0]], points[nearest[1]]
+    if high[0] <= low[0]:
+        raise MeasureError(f"the CDS at {min(above)} photons is not above the CDS at {max(below)} photons")
+    return low[1] + (step - low[0]) * (high[1] - low[1]) / (high[0] - low[0])
+
+
+def measure_inject(run, drawn):
+    wave, supply = run.wave, run.levels.high["p1"]
+    photon = physics.photon_charge(physics.MODE_ENERGY_EV[run.modes[0]])
+
+    # Sort the measured frames into sensor frames and steps
+    readings, steps = {}, {label: [] for label, _, _ in CAPACITORS}
+    for frame in run.measured:
+        enabled = [label for label, _, column in CAPACITORS if over_frame(wave, frame, column, supply)]
+        if len(enabled) > 1:
+            raise MeasureError(f"both injection capacitors are enabled in {frame}")
+        if enabled and frame.photons:
+            raise MeasureError(f"{frame} has {frame.photons} photons and the {enabled[0]} fF capacitor enabled")
+        if enabled:
+            check_step(wave, frame)
+            steps[enabled[0]].append(frame)
+        elif frame.photons:
+            readings.setdefault(frame.photons, []).append((cds(wave, frame), sensor_charge(wave, frame)))
+    points = {count: tuple(np.mean(values, axis=0)) for count, values in readings.items()}
+
+    # Read each step on the sensor transfer
+    figures, errors = [], {}
+    for label, _, _ in CAPACITORS:
+        if len(steps[label]) != 1:
+            raise MeasureError(f"{len(steps[label])} measured frames step INJ on the {label} fF capacitor, "
+                               "where the bench takes one")
+        charge = drawn[label] * INJECTION_STEP
+        equivalent = equivalent_charge(label, cds(wave, steps[label][0]), charge, points, photon)
+        errors[label] = (equivalent / charge - 1) * 100
+        figures += [(f"q{label}_fc", equivalent * 1e15), (f"drawn{label}_fc", charge * 1e15),
+                    (f"c{label}_ff", drawn[label] * 1e15)]
+    return [("err_pct", max(abs(error) for error in errors.values())),
+            *((f"err{label}_pct", error) for label, error in errors.items()), *figures]
+
+
 MEASURES = {"full": measure_full, "transfer": measure_transfer, "mc10": measure_mc10,
             "supply": measure_supply, "reset": measure_reset, "burst": measure_burst,
             "startup": measure_startup}
 
 
-def measure(bench, wave, expect_swing=None, reference=None):
-    """Figures of one bench as (name, value) pairs from waveforms that hold every column"""
-    if bench not in MEASURES:
+def measure(bench, wave, expect_swing=None, reference=None, drawn=None):
+    """Figures of one bench as (name, value) pairs from waveforms that hold every column
+
+    The inject bench takes the drawn capacitance of each injection capacitor in F.
+    """
+    if bench not in BENCHES:
         raise MeasureError(f"unknown bench {bench}")
     if expect_swing is None and bench in ("full", "supply"):
         raise MeasureError(f"the {bench} bench needs --expect-swing")
     if bench in REFERENCED and reference is None:
         raise MeasureError(f"the {bench} bench needs the reference run without input")
+    if bench == "inject" and drawn is None:
+        raise MeasureError("the inject bench needs the drawn capacitances")
 
     run = prepare(wave, startup=bench == "startup")
     if expect_swing is not None:
@@ -654,7 +841,7 @@ def measure(bench, wave, expect_swing=None, reference=None):
         except MeasureError as error:
             raise MeasureError(f"in the reference run, {error}") from None
 
-    figures = MEASURES[bench](run, reference)
+    figures = measure_inject(run, drawn) if bench == "inject" else MEASURES[bench](run, reference)
     for name, value in figures:
         if not math.isfinite(value):
             raise MeasureError(f"{name} reads {value}")
