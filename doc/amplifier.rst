@@ -29,10 +29,13 @@ The refresh switch MPRE (8/0.45 um NMOS) restores GN from the reference VREFN
 while PRE is asserted, at the start of P4. Its dummy MPRED (3.5/0.45 um, source
 and drain on GN) is driven by PRE's complement from the inverter XINV8 and
 takes back part of MPRE's channel charge when PRE falls. VREFN is the gate
-voltage of MB7 (8/0.6 um at 1.25 uA). The injection that is left lifts GN
-25 to 35 mV above VREFN, so MB7 is drawn wider than the 7.14 um that the
-mirror ratio alone would give, and the branch carries about 35 uA. Between
-refreshes GN follows IN through CC.
+voltage of MB7 (7.14/0.6 um at 1.25 uA), half a finger of MN1, so the branch
+carries 35 uA by the mirror ratio. With the refresh first and the dummy, GN
+sits within a millivolt of VREFN in P1. An earlier MB7 of 8 um had been
+widened for a 25 to 35 mV lift of GN by the refresh switch's injection that
+this order no longer leaves, and it held the branch at 31 uA at typ and
+30.6 uA at slow_hot, which cost 0.01 photon of ENC in mode 2 (see Noise).
+Between refreshes GN follows IN through CC.
 
 Feedback bank
 ~~~~~~~~~~~~~
@@ -344,9 +347,10 @@ design, and the code prints its own derivation beside it.
      - the next baseline in modes 0 to 2, see Reset in mode 3 below
    * - MKS, MKN
      - 192/4 each, 12 fingers
-     - 280/5.8 each
+     - 409/8.5 each
      - out10_spread
-     - sigma(dI) 0.43 uA with 16/4 um units, against 0.2 uA
+     - sigma(dI) 0.43 uA at fast_cold with 16/4 um units, against 0.2 uA,
+       see IK against its sink below
    * - MKSC, MKSW
      - 128/0.6, 16/0.4
      - -
@@ -375,20 +379,20 @@ full frame.
      - Margin (mV)
      - Where
    * - MP2
-     - 319
+     - 336
      - ff_hot, highest reset OUT
    * - MN2
-     - 178
+     - 173
      - ss_cold, lowest full-scale OUT
    * - MKNC
-     - 556
+     - 554
      - ss_cold, lowest reset OUT
    * - MKSC
-     - -35 to 13
+     - -21 to 16
      - highest reset OUT, in the linear region at ff_hot, slow_hot and
        fast_cold
    * - MKS
-     - 151
+     - 153
      - ff_hot, highest reset OUT
 
 MKSC is the one cascode that misses 100 mV. The stack MKS, MKSC and MKSW has
@@ -397,15 +401,75 @@ own 0.2 V of Vdsat. A vckp stack four times wider put MKSC at 66 to 87 mV but
 moved the reset out of the band (see Reset in mode 3 below), so MKSC stays at
 the edge of saturation.
 
+IK against its sink
+~~~~~~~~~~~~~~~~~~~
+
+A difference dI between IK and its sink holds IN dI/gm away from its
+integrating level during reset and moves the next baseline by about 17 mV
+per uA in mode 0. ``make sizing`` estimates sigma(dI) device by device from
+the kit's mismatch cards (``sg13g2_hv_nmos_delvto_mm`` 7 mV um and
+``factuo_mm`` 0.5% um, the PMOS 4.5 mV um and 0.4% um, and 3 nm of dL and
+dW per instance), each through its gm/Id at the operating point. IK runs
+IBIAS, MB1, MB2, MB3 and MKS, and the sink IBIAS, MB1 and MKN, so MB1 cancels,
+and a cascode reaches dI only through its mirror device's gds/Id.
+
+.. list-table:: sigma(dI) at typ by device, ``make sizing`` of 2026-12-23
+   :header-rows: 1
+
+   * - Device
+     - W/L (um)
+     - gm/Id (1/V)
+     - Part (nA)
+   * - MB2
+     - 16/4
+     - 12.8
+     - 337
+   * - MB3
+     - 16/4
+     - 8.3
+     - 143
+   * - MKN
+     - 192/4, 12 fingers
+     - 12.8
+     - 100
+   * - MKS
+     - 192/4, 12 fingers
+     - 8.3
+     - 47
+   * - cascodes together
+     - -
+     - -
+     - 10
+   * - total
+     - -
+     - -
+     - 382
+
+Over the corners the estimate runs from 0.336 uA (slow_hot) to 0.427 uA
+(fast_cold), so the drawn mirrors miss the 0.2 uA budget at every corner.
+The budget needs 3.7 times the area of all five mirror devices at typ and
+4.5 times at fast_cold, at the same W/L, and MB2 alone is over it, so wider
+IK devices cannot close it. ``python -m bagstrand.sizing.ik_mc`` holds the
+estimate against 40 mismatch samples of the schematic at typ in mode 0,
+with RST asserted and OUT and OUTS held at their reset levels. The samples
+read 0.360 uA, 0.942 of the estimate, inside the 99% band of 0.716 to 1.296
+that 40 samples allow, and the sampled dI follows each sample's drawn
+threshold and current-factor offsets through the estimate's gains with a
+slope of 1.004. The 10-photon spread is not what the budget protects. dI
+moves the baseline of the empty and the 10-photon frame alike, so
+``out10_spread`` holds with sigma(dI) at 0.36 uA (see Results). The miss
+costs each sample's baseline about 6 mV of sigma in mode 0, which comes out
+of the output range.
+
 The hand figures and the schematic disagree by more than 20% in two places.
 The two-node step of ``make sizing`` settles mode 3 in 17 to 22 ns, where the
 schematic takes 27 to 49 ns, because it leaves out the resistance of the V4
 switches and MN1 leaving saturation at the peak. The static gain ratio in
 mode 3 at ff_hot is 23 by hand and 10.5 on the schematic, because the hand
 model sees neither the release charge nor the drift of the baseline in P1.
-The hand estimate of the ENC in mode 2 at slow_hot is 0.202 photon (white
-164 e-, reset 137 e-, refresh 54 e-) against 0.2, so the noise budget of the
-plan does not close by hand with these sizes.
+The hand estimate of the ENC in mode 2 at slow_hot is 0.196 photon (white
+164 e-, reset 137 e-, refresh 5.5 e-) against 0.2, and the noise bench reads
+0.194 photon there (see Noise).
 
 Benches
 -------
@@ -415,7 +479,7 @@ binding rows allow. The frame runs 10% fast (202.2 ns) and P4 is 5% short of
 a quarter, so P4 is 48.0 ns wide. PRE takes the first 3 ns of P4, RST, RSTB
 and RSTC rise 0.5 ns after PRE falls, RSTC lasts 16 ns and RST ends with P4.
 PRE therefore falls 44.5 ns before the release. Each bench starts from an
-operating point with RST and PRE asserted and runs settling frames without
+operating point with RST and PRE asserted and runs one settling frame without
 input before the frames it measures. The sensor is 150 fF with a 10 ns
 current pulse at the start of P2. Every bench runs at ``reltol=1e-5``, which
 ``signoff/csa.toml`` sets once for all of them, because the default tolerance
@@ -428,6 +492,22 @@ an empty one takes the two runs at the same time, so the slow drift of the
 bias and of the refresh after the operating point cancels. In runs of the
 netlist with empty frames only, the baseline still drifted by 1 to 2 mV from
 one frame to the next in the first frames, a third of the band.
+
+The drift comes from the bias. The operating point holds IK and its sink on,
+and a frame switches them on for a quarter of the time, so pbias and vckp
+move to a new mean with time constants of about 2.6 and 1.5 frames at typ
+(16 and 53 mV over eight empty frames in mode 0). No bench reaches the
+periodic state within a few frames, and the plan's benches run one settling
+frame. The benches ran two or three settling frames until 2026-12-23. Runs
+of the same decks outside signoff on that day, at ten corner items and three
+samples, compared the two forms. With one settling frame the gain ratio at
+typ in mode 0 read 43.3 against 38.2 (10.60 against 10.51 at ff_hot in mode
+3, where the row binds), the 10-photon amplitude in mode 0 read 7.5 mV
+against 9.3 mV, the supply mean read 1.3 uA lower, the swing 2 to 3 mV
+larger and the reset memory 0.1 to 1.0 mV larger. The two-run comparisons
+of the full and burst benches are not affected by the drift. The figures of
+the single-run benches therefore carry an error of this size, in both
+directions, until the bias settles faster.
 
 .. list-table::
    :header-rows: 1
@@ -464,6 +544,14 @@ one frame to the next in the first frames, a third of the band.
    * - ``python -m bagstrand.loopgain``
      - reset state, ``.ac``
      - ``loop.pm_deg``, ``coarse_pm_deg``
+   * - ``csa_inject.sp``
+     - sensor frames of 1250 and 1450 photons around the 500 fF step and of
+       132 and 147 photons around the 50 fF step, in mode 3
+     - ``inject.err_pct``, ``err50_pct``, ``err500_pct``
+   * - ``python -m bagstrand.noise --signoff``
+     - one frame from the refresh on, twice, then ``.noise`` and ``.ac`` of
+       the integrating state
+     - ``noise.enc_photons`` and its parts
 
 The reset edge of a frame is the start of P4, where PRE rises. The swing and
 the settling end there, and the full step is the P1 mean minus OUT just
@@ -505,6 +593,73 @@ The loop-gain bench breaks the reset loop at the fine switch's terminal on
 OUTS (at both switches for the coarse case) and combines a voltage and a
 current injection. The coupled gate follows IN, as it does after the refresh.
 
+The injection bench enables one capacitor with RST in the P4 before its
+frame, steps INJ from 0 to 1.2 V with a 0.5 ns edge at the start of P2 and
+returns it in P4. Each step frame sits between sensor frames at two counts
+that bracket its charge, the 500 fF step between two frames at each count,
+so that the drift from frame to frame cancels. The measure interpolates the
+sensor transfer to the step's CDS amplitude and compares that charge with
+the drawn capacitance times 1.2 V. It takes the drawn capacitance from the
+instance's sides with the kit's area term (``cap_carea`` of ``cap_typ``,
+1.5 fF/um2) and perimeter term (``CJSW`` of ``cmim_core``, 40 aF/um), which
+gives 50.86 fF and 503.06 fF. It needs the step to reach 1.2 V within 0.1%
+within 1 ns of P2 and each bracket count to lie within 15% of the drawn
+charge.
+
+Noise bench
+~~~~~~~~~~~
+
+The noise bench, ``python -m bagstrand.noise``, runs as signoff's command
+bench at every corner and sample. It copies the amplifier with MP1's gate and
+the coupling capacitor split from IN and GN on ports, and runs three decks.
+
+#. A frame transient from an operating point with PRE and RST held, with the
+   worst timing of the other benches from the start of P4 to the end of the
+   next P3. It gives the P1 means of IN, OUT, GN and MP1's current, and it
+   runs twice in one ngspice run, the second time with 10 fC put on GN in
+   100 ps as PRE opens. The difference of the two runs' CDS amplitudes is what
+   the reset loop leaves of a refresh error by the release, and the step on
+   GN gives the capacitance that the refresh switch samples.
+#. The integrating state with RST and PRE released. A noiseless 1 GH inductor
+   closes the DC loop from OUT to IN through a source at the P1 difference of
+   IN and OUT, and another holds GN at its P1 mean, so the operating point is
+   that of P1. ``.noise`` gives the output noise density, ``.ac`` the
+   transfer from a current into IN, and a run with OUT held gives Ct.
+#. Outside signoff, ``python -m bagstrand.noise --corner slow_hot --mode 2``
+   also runs MP1 and MN1 alone at the branch current for the input devices'
+   own noise, and prints every table of this section.
+
+The ENC adds three parts in quadrature, each printed on its own.
+
+* The series part is the output density weighted by the CDS of Eq. (2.1)
+  with tau = 55 ns, \|W(f)\|^2 = sinc^2(f tau) 4 sin^2(2 pi f tau)
+  (``bagstrand.weighting``), over the CDS amplitude of one electron. That
+  amplitude comes from the same ``.ac`` transfer, with the charge delivered
+  as the sensor's 10 ns pulse at the start of P2 and the same weighting, so
+  noise and signal see one linear circuit. ``tests/test_noise.py`` holds it
+  within 5% of two frame transients with and without five photons at
+  slow_hot in mode 2 (0.767 against 0.778 uV per electron).
+* The reset part is sqrt(kT Ct) on IN at the release, as far as the CDS
+  keeps it. The kept share is the CDS amplitude of a step of charge at the
+  start of P1 over that of the sensor pulse, from the same transfer. The
+  bench also prints the integrating loop's time constant from the -3 dB
+  point of the charge gain and the one-pole share
+  (tau_loop / tau)(1 - exp(-tau / tau_loop)), which agrees within 4%.
+* The refresh part is sqrt(kT C) of the sampled GN capacitance, times what
+  the reset loop leaves of a charge on GN in the next CDS amplitude.
+
+The bench stops without a figure unless IN and OUT of the integrating state
+lie within 10 mV of their P1 means in the frame transient and MP1 carries
+the design's 35 uA within 10%. The weighting is checked against a second
+simulation. ``tests/test_enc_weighting.py`` runs Gaussian white noise from a
+``trrandom`` source, 5 ns samples of 1 mV through a one-pole filter at
+5.79 MHz, over 4000 frames of 4 tau, and holds the rms of the per-frame CDS
+amplitude within 10% of the weighted density (311.4 against 313.7 uV, ratio
+0.993 with seed 1). The same deck with ``trnoise`` prints its ratio as well
+(0.987 to 1.006 in three runs), but ngspice 45 ignores the seed for
+``trnoise``, so that figure changes from run to run and gates nothing. The
+series part is held against en Ct / sqrt(tau) at typ in mode 3 within 30%.
+
 Results
 -------
 
@@ -528,54 +683,54 @@ loop's.
      - Phase margin (deg)
    * - typ
      - 0 / 1 / 2 / 3
-     - 0.514 / 0.517 / 0.534 / 0.518
-     - 16.6 / 19.0 / 23.7 / 36.3
-     - 20.9 / 26.1 / 26.6 / 202.2
-     - 38.2 / 32.0 / 33.8 / 21.7
+     - 0.520 / 0.521 / 0.538 / 0.524
+     - 15.9 / 18.2 / 22.5 / 32.4
+     - 20.3 / 26.0 / 26.2 / 202.2
+     - 43.7 / 34.2 / 34.7 / 24.4
      - 1 / 1 / 1 / 1
-     - 11.9 / 10.6 / 2.0 / 11.2
-     - 50.9 / 51.3 / 52.0 / 51.9
-     - 43.9 / 48.5 / 56.7 / 67.1
+     - 6.8 / 8.2 / 1.5 / 8.4
+     - 52.5 / 52.8 / 53.5 / 53.5
+     - 42.8 / 47.5 / 56.0 / 66.7
    * - slow_hot
      - 0 / 1 / 2 / 3
-     - 0.516 / 0.545 / 0.559 / 0.525
-     - 18.7 / 21.3 / 26.9 / 45.3
-     - 25.5 / 30.9 / 33.2 / 202.2
-     - 26.4 / 31.9 / 31.4 / 11.0
+     - 0.523 / 0.546 / 0.565 / 0.529
+     - 17.7 / 20.1 / 25.2 / 40.6
+     - 25.0 / 30.5 / 32.3 / 202.2
+     - 31.7 / 31.7 / 32.2 / 13.3
      - 1 / 1 / 1 / 1
-     - 19.8 / 6.6 / -4.4 / 23.1
-     - 49.7 / 50.0 / 50.7 / 50.4
-     - 42.8 / 48.0 / 56.7 / 65.9
+     - 14.4 / 6.6 / -4.7 / 19.2
+     - 52.1 / 52.4 / 53.0 / 52.7
+     - 41.6 / 47.0 / 56.0 / 65.5
    * - fast_cold
      - 0 / 1 / 2 / 3
-     - 0.476 / 0.490 / 0.502 / 0.504
-     - 15.2 / 17.3 / 21.5 / 28.7
-     - 12.9 / 22.9 / 20.9 / 202.2
-     - 35.5 / 32.7 / 33.5 / 30.7
+     - 0.478 / 0.494 / 0.505 / 0.509
+     - 14.8 / 16.8 / 20.8 / 26.0
+     - 13.0 / 23.0 / 21.0 / 202.2
+     - 42.3 / 35.6 / 35.0 / 32.2
      - 1 / 1 / 1 / 1
-     - 21.3 / 11.4 / 5.8 / 5.0
-     - 52.9 / 53.3 / 54.0 / 54.0
-     - 45.2 / 49.5 / 57.6 / 69.0
+     - 17.2 / 9.2 / 4.7 / 3.8
+     - 53.5 / 53.8 / 54.5 / 54.8
+     - 44.2 / 48.6 / 56.9 / 68.6
    * - ss_cold
      - 0 / 1 / 2 / 3
-     - 0.573 / 0.565 / 0.577 / 0.563
-     - 15.2 / 17.3 / 21.2 / 26.5
-     - 14.5 / 26.4 / 25.0 / 202.2
-     - 45.0 / 37.7 / 37.1 / 28.2
+     - 0.581 / 0.570 / 0.580 / 0.570
+     - 14.7 / 16.6 / 20.2 / 22.9
+     - 14.4 / 26.0 / 31.2 / 202.2
+     - 49.8 / 40.2 / 37.5 / 31.2
      - 1 / 1 / 1 / 1
-     - -3.4 / 4.9 / 0.6 / 5.3
-     - 50.3 / 50.9 / 51.9 / 52.4
-     - 40.1 / 44.3 / 52.2 / 63.6
+     - -8.3 / 1.8 / 0.4 / 2.3
+     - 51.9 / 52.5 / 53.4 / 54.0
+     - 39.1 / 43.4 / 51.5 / 63.2
    * - ff_hot
      - 0 / 1 / 2 / 3
-     - 0.454 / 0.474 / 0.484 / 0.473
-     - 19.0 / 21.9 / 28.2 / 49.1
-     - 23.3 / 19.7 / 30.2 / 202.2
-     - 14.7 / 19.0 / 21.0 / 10.5
+     - 0.460 / 0.477 / 0.490 / 0.477
+     - 18.0 / 20.7 / 26.5 / 44.6
+     - 22.9 / 19.5 / 29.8 / 202.2
+     - 18.8 / 20.5 / 22.6 / 11.5
      - 1 / 1 / 1 / 1
-     - 16.4 / 8.5 / 2.3 / 12.8
-     - 51.3 / 51.4 / 51.7 / 51.3
-     - 47.4 / 53.5 / 62.8 / 71.4
+     - 13.9 / 7.6 / 1.5 / 11.4
+     - 52.9 / 53.0 / 53.3 / 53.0
+     - 46.2 / 52.5 / 62.1 / 71.0
 
 .. list-table:: Over 40 mismatch samples at typ, same run
    :header-rows: 1
@@ -587,22 +742,22 @@ loop's.
      - Mode 3
      - Limit
    * - Swing, largest (V)
+     - 0.536
      - 0.531
-     - 0.528
-     - 0.541
-     - 0.526
+     - 0.544
+     - 0.532
      - 0.6
    * - Gain ratio, least
+     - 41.1
+     - 32.6
      - 33.8
-     - 29.9
-     - 32.8
-     - 18.9
+     - 21.5
      - 10
    * - Settle, largest (ns)
-     - 17.9
-     - 20.6
-     - 25.9
-     - 42.7
+     - 17.1
+     - 19.7
+     - 24.7
+     - 39.0
      - 55
    * - Reset, samples within 55 ns
      - 40
@@ -611,10 +766,10 @@ loop's.
      - 0
      - 40
    * - Supply, largest (uA)
-     - 54.3
-     - 54.6
-     - 55.3
-     - 55.1
+     - 56.2
+     - 56.5
+     - 57.2
+     - 57.1
      - 60
    * - Monotone, samples at 1
      - 40
@@ -623,21 +778,36 @@ loop's.
      - 40
      - 40
    * - 10-photon output, sigma/mean
-     - 0.031
      - 0.021
-     - 0.009
-     - 0.033
+     - 0.014
+     - 0.003
+     - 0.022
      - 0.05
+   * - ENC, largest (photon)
+     - -
+     - -
+     - 0.171
+     - 0.119
+     - 0.2
 
 Swing, gain ratio, settling, supply, the monotone transfer, the 10-photon
-spread and the coarse loop's phase margin (54.9 degrees at least) hold at
-every corner and sample. The reset holds in modes 0 to 2 at every corner and
-in every sample, and misses in mode 3, which is the open case below. The fine
-loop's phase margin stays under 45 degrees in mode 0 at ss_cold, slow_hot and
-typ and in mode 1 at ss_cold. The ENC and injection rows have no bench yet. A
-reset figure of 202.2 ns is the frame length, which the bench reads when the
-next baseline moves by more than 1% of the full step or when OUT is still
-outside the band at the release.
+spread and the coarse loop's phase margin (53.9 degrees at least) hold at
+every corner and sample, and the ENC holds over the samples. The reset holds
+in modes 0 to 2 at every corner and in every sample, and misses in mode 3,
+which is the open case below. The fine loop's phase margin stays under 45
+degrees in mode 0 at ss_cold, slow_hot, typ and fast_cold and in mode 1 at
+ss_cold. A reset figure of 202.2 ns is the frame length, which the bench
+reads when the next baseline moves by more than 1% of the full step or when
+OUT is still outside the band at the release.
+
+Against the run before MB7 went from 8 to 7.14 um, at one settling frame in
+both, the branch current rose from 31 to 35 uA, the gain ratio at ff_hot in
+mode 3 from 10.6 to 11.5 and the mode-3 settling at ff_hot fell from 48.9 to
+44.6 ns. The supply rose by 2 to 3 uA (57.2 uA at most over the samples), the
+swing at ss_cold by up to 4 mV, and the fine loop's phase margin at
+fast_cold in mode 0 fell from 45.2 to 44.2 degrees. The first three figures
+come from the study runs outside signoff named in Benches, the last from the
+signoff runs before and after the change.
 
 .. list-table:: Reset details at the five corners, same run
    :header-rows: 1
@@ -645,19 +815,19 @@ outside the band at the release.
    * - Figure
      - Value
    * - pbias, ibias and vrefn, full minus empty frame at the start of P4
-     - under 0.012 mV
+     - under 0.012 mV at the corners, under 0.004 mV over the samples
    * - vcp and vcn, the same
-     - 2.1 to 4.2 mV
+     - 2.1 to 4.3 mV
    * - GN minus VREFN just before PRE falls
-     - 0.028 mV at most
+     - 0.073 mV at most
    * - IN at the end of P3, full minus empty
-     - 0.26 to 0.44 mV
+     - 0.27 to 0.46 mV
    * - IN just before PRE falls, full minus empty
-     - 0.34 to 0.77 mV
+     - 0.66 to 1.07 mV
    * - Burst of ten full frames, worst P1 against the empty run, typ
-     - 0.25, 0.24, 0.73 and 7.63% of the full step in modes 0 to 3
+     - 0.23, 0.33, 0.69 and 6.70% of the full step in modes 0 to 3
    * - P1 mean after the release minus OUT before it (``reset.baseline_mv``)
-     - -29.1 to 23.8 mV
+     - -25.9 to 34.9 mV
 
 The pedestal (P1 mean minus P3 mean without input) comes from the integrating
 loop's settling after the release. The reset leaves IN a few millivolts from
@@ -748,44 +918,195 @@ early, more pull-up during RSTC only (the supply has about 5 uA to spare at
 3.3 V), and a longer worst P4 through a tighter phase width in the
 oscillator configuration.
 
-Noise run
-~~~~~~~~~
+Noise
+~~~~~
 
-The noise bench is not built yet. ``python -m bagstrand.noise`` runs one
-``.noise`` of the schematic in mode 2 at slow_hot and refers it to charge at
-IN. It holds the integrating state with RST, RSTC and PRE released, and
-closes the DC loops from OUT to IN and from VREFN to GN through noiseless
-1 GH inductors. A 1 Tohm resistor is not enough, because the off switches
-leak about 0.15 nA into IN at slow_hot.
+These figures come from the noise bench in the amplifier's signoff run in
+``.ci/run`` on a fresh clone of main of 2026-12-23. The ENC row holds in
+modes 2 and 3 at every corner where the bench gives a value, and over the 40
+samples in both modes. At slow_hot in mode 3 the bench gives no value,
+because the integrating state puts IN 12.1 mV from its P1 mean in the frame
+transient. The mode-3 reset leaves IN settling through P1 there (see Reset
+in mode 3), and the bench's own report reads 0.135 photon. The 1 and 2 keV
+modes keep their stretch rows open, as the plan expects.
 
-.. list-table:: Noise at slow_hot in mode 2, from ``python -m bagstrand.noise`` of 2026-12-23
+.. list-table:: ENC in photons of the mode (series, reset and refresh parts in e-)
+   :header-rows: 1
+
+   * - Corner
+     - Mode 0
+     - Mode 1
+     - Mode 2
+     - Mode 3
+   * - typ
+     - 0.741
+     - 0.335
+     - 0.158 (111, 131, 1)
+     - 0.111 (193, 230, 45)
+   * - slow_hot
+     - 0.877
+     - 0.403
+     - 0.194 (132, 166, 8)
+     - no value
+   * - fast_cold
+     - 0.607
+     - 0.280
+     - 0.132 (98, 105, 4)
+     - 0.092 (167, 187, 22)
+   * - ss_cold
+     - 0.662
+     - 0.299
+     - 0.138 (97, 116, 0)
+     - 0.098 (166, 207, 29)
+   * - ff_hot
+     - 0.765
+     - 0.369
+     - 0.185 (151, 134, 0)
+     - 0.136 (285, 234, 55)
+   * - 40 samples at typ, largest
+     - -
+     - -
+     - 0.171
+     - 0.119
+
+The reset part is the largest in mode 2. sqrt(kT Ct) on 1.33 pF at 85 C is
+507 e-, and the CDS keeps 33% of it at slow_hot in mode 2, because the
+integrating loop's time constant is 18.4 ns against tau = 55 ns (15.7 ns at
+typ, 13.6 ns at fast_cold). The refresh part stays under 8 e- in mode 2 and
+reaches 45 to 55 e- in mode 3, where the reset loop is slowest.
+
+.. list-table:: Noise at slow_hot in mode 2, same run
    :header-rows: 1
 
    * - Quantity
      - Value
-   * - Ct and Ca from an ``.ac`` of IN
-     - 1.354 pF and 0.546 pF
+   * - Ct and Ca from an ``.ac`` of IN with OUT held
+     - 1.334 pF and 0.551 pF
    * - en referred to charge at IN at 10 MHz
-     - 4.58 nV/sqrt(Hz)
+     - 4.39 nV/sqrt(Hz)
    * - en through a series source at the input
-     - 7.66 nV/sqrt(Hz), 1.674 times higher, which is Ct/(Ct - Ca) = 1.675
-   * - MP1 and MN1 share of the output noise power
-     - 43.4% and 45.3%
-   * - Bias devices MB6, MB8 and MB11
-     - 0.06% or less each, with vcp and vcn behind their rppd filters
-   * - The two input devices against their own ``.noise``
-     - 4.42 against 4.90 nV/sqrt(Hz), -9.8%
-   * - White part of the ENC, en Ct / sqrt(55 ns)
-     - 165 e-, 0.151 photon of 4 keV
+     - 7.47 nV/sqrt(Hz), 1.703 times higher, which is Ct/(Ct - Ca) = 1.704
+   * - White part, en Ct / sqrt(55 ns)
+     - 156 e-, against 132 e- through the CDS weighting
+   * - CDS amplitude of one electron
+     - 0.778 uV
+   * - Integrating loop time constant, kept share of the reset noise
+     - 18.4 ns, 32.7% (31.7% for one pole)
+   * - GN capacitance that the refresh switch samples
+     - 832 fF
+   * - MP1 in the integrating state
+     - 33.9 uA, IN 1.3 mV above its P1 mean
 
-The run's frame transient, which finds the P1 levels, still drives the old
-reset order with PRE inside RST. With the decoupled refresh level it leaves
-IN 44 mV and OUT 35 mV from their P1 levels, against the 10 mV that the noise
-bench will require, and ``tests/test_noise.py`` keeps both checks as listed
-misses. The noise bench that follows must drive the refresh first, and add
-the reset noise that the CDS keeps, sqrt(kT Ct) on IN weighted by the release
-transient, and the refresh noise that is left 44.5 ns after PRE falls, in
-quadrature.
+.. list-table:: Series noise by device at slow_hot in mode 2 through the CDS weighting, same run
+   :header-rows: 1
+
+   * - Device
+     - Share of the power (%)
+     - e- rms
+   * - MN1
+     - 49.0
+     - 92.4
+   * - MP1
+     - 45.5
+     - 89.1
+   * - MV3, MV1, MV2
+     - 1.5, 0.7, 0.7
+     - 16.0, 11.4, 10.6
+   * - MSG3, MSG2, MSD4
+     - 0.9, 0.2, 0.2
+     - 12.4, 6.2, 5.6
+   * - MN2, MP2
+     - 0.5, 0.1
+     - 8.9, 3.6
+   * - MB10, MB6, MB11, MB8
+     - 0.3, 0.1, 0.1, 0.1
+     - 6.6, 4.8, 4.5, 4.3
+   * - total
+     - 100
+     - 132.1
+
+The two input devices carry 94.5% of the weighted series noise, the
+varactors' own channels 2.9% and every other device under 1%.
+
+Attempts at the mode-2 margin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With MB7 at 8 um the bench read 0.2036 photon at slow_hot in mode 2 (series
+135 e-, reset 177 e-, refresh 7 e-) with MP1 at 30.6 uA. Runs of the noise
+bench outside signoff on 2026-12-23, each on a copy of the schematic with one
+change, tried the plan's levers at that item.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - ENC (photon)
+     - Series, reset (e-)
+     - What it costs
+   * - none (MB7 8 um)
+     - 0.2036
+     - 135, 177
+     - -
+   * - MB7 7.27 um, branch 33.4 uA
+     - 0.1954
+     - 133, 167
+     - 2.4 uA of supply at typ in mode 3
+   * - MB7 7.14 um, branch 33.9 uA (drawn)
+     - 0.1939
+     - 132, 166
+     - 2.9 uA of supply at typ in mode 3
+   * - MP1 200 um, larger Ct
+     - 0.2107
+     - 140, 183
+     - worse
+   * - MP1 120 um, Ct 1.256 pF
+     - 0.1970
+     - 130, 171
+     - less gm, not run on the other rows
+
+The drawn change restores the branch current that the plan budgets, since
+the refresh no longer lifts GN, and it improves the gain ratio and the
+settling as well (see Results). The mode-2 ENC at slow_hot keeps a margin of
+3%. The next levers are the integrating loop's time constant, which sets the
+kept share of the reset noise (a faster loop in mode 2 from a smaller
+depletion load on OUT), and a smaller Ct.
+
+Injection
+~~~~~~~~~
+
+The injection row misses at typ in mode 3, the one item it names. The figures
+come from the injection bench of the amplifier's signoff run in ``.ci/run``
+on a fresh clone of main of 2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitor
+     - Drawn charge for 1.2 V (fC)
+     - Sensor-model charge for the same CDS (fC)
+     - Error
+   * - 50 fF
+     - 61.04
+     - 61.29
+     - +0.41%
+   * - 500 fF
+     - 603.68
+     - 545.85
+     - -9.58%
+
+The 500 fF step delivers its drawn charge, 604.3 fC through the top switch
+against 603.7 fC in a study run of the bench deck, and its bottom plate sits
+at 1.19999 V in P3. The error comes from the enabled capacitor on IN. A
+sensor frame of 1380 photons with EN500 asserted and no step loses 6.4 mV of
+CDS, 7.7 mV of it in a lower P1 mean, and an ideal 500 fF from IN to ground
+does the same. With a 300 ns frame, whose P4 is 72 ns, the same capacitor
+costs 0.67 mV, so the loss comes from the mode-3 reset that does not finish
+in 48 ns (see Reset in mode 3). Near 1380 photons the transfer has compressed
+to 0.052 mV per photon, so 1 mV of CDS is 1.4% of charge. As a hand check,
+C50 from the kit's terms is 1.5 fF/um2 times 5.77 um squared plus 40 aF/um
+times its perimeter, 50.86 fF, and 1.2 V on it gives 61.04 fC, which the
+sensor model matches within 0.41%. ``tests/test_inject.py`` holds that
+check and the measure's limits.
 
 Faults
 ------
@@ -799,17 +1120,20 @@ Faults
    * - SD4 at a tenth of its width
      - ``tests/faults/switch_width_tenth.patch``
      - OUT lags the sensor pulse, so SD4 never carries the peak current, and
-       the mode-3 swing grows only from 0.563 to 0.635 V at ss_cold and stays
+       the mode-3 swing grows only from 0.570 to 0.647 V at ss_cold and stays
        inside 0.6 V at the other corners. Signoff reports the fault caught by
        ``swing`` (entry ``switch_width_tenth``) and by ``settle``, which reads
-       67.4 ns at slow_hot in mode 3 (entry ``switch_width_tenth_settle``).
+       66.3 ns at slow_hot in mode 3 (entry ``switch_width_tenth_settle``).
    * - MRC four times longer
      - ``tests/faults/reset_length_x4.patch``
      - In modes 0 to 2 the reset reads the frame length at 4 of 15 corner
-       items in the fault run of the signoff run of 2026-12-23, which
-       reports the entry ``reset_length_x4_modes_0_to_2`` caught by
-       ``reset_modes_0_to_2``. The entry against the locked reset row stays
-       on the pending list while mode 3 misses without the fault.
+       items, and signoff reports the entry
+       ``reset_length_x4_modes_0_to_2`` caught by ``reset_modes_0_to_2``. A
+       fault is entered only against a row that passes without it, so the
+       entry against the locked reset row comes once mode 3 passes.
+
+These results come from the fault runs of the amplifier's signoff run in
+``.ci/run`` on a fresh clone of main of 2026-12-23.
 
 Run time
 --------

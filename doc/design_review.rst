@@ -5,8 +5,8 @@ This page lists the faults that were found in the plan of the amplifier, the
 oscillator and the library, how the plan was changed for each, and which test
 or run shows that the change holds. The amplifier exists as a schematic with
 its transient and loop-gain benches, so the rows that need only the schematic
-name their runs. A row that needs the layout, the noise bench or the
-oscillator says which part must be built first. Figures named "the signoff
+name their runs. A row that needs the layout or the oscillator says which
+part must be built first. Figures named "the signoff
 run" come from ``signoff run signoff/csa.toml`` of 2026-12-23 on the
 schematic, and figures named ``make sizing`` from the sizing code of the same
 day.
@@ -75,14 +75,16 @@ the plan was changed.
        fails unless its operating point lies within 10 mV of the P1 levels of
        the transient bench. The first fix also held the coupled gate through
        PRE, which case C4 below replaces.
-     - The noise bench is not built yet. The first ``.noise`` run of the
-       schematic (``python -m bagstrand.noise``) found that 1 Tohm is not
+     - The first ``.noise`` run of the schematic found that 1 Tohm is not
        enough, because the off switches leak about 0.15 nA into IN at
-       slow_hot and put IN at 3.12 V. It holds the DC loop and the coupled
-       gate through noiseless 1 GH inductors instead. Its check that IN and
-       OUT lie within 10 mV of their P1 levels fails (14 mV and 73 mV at
-       slow_hot in mode 2), and ``tests/test_noise.py`` keeps both as listed
-       misses.
+       slow_hot and put IN at 3.12 V, so the noise bench holds the DC loop
+       and the coupled gate through noiseless 1 GH inductors at the P1
+       levels of a frame transient with the refresh first. In the signoff
+       run its IN lies within 10 mV of the P1 mean at 19 of 20 corner items
+       and in all 80 samples (1.3 mV at slow_hot in mode 2), and the bench
+       gives no value at slow_hot in mode 3 (12.1 mV), where the mode-3
+       reset leaves IN settling through P1. ``tests/test_noise.py`` holds
+       both levels and the branch current at slow_hot in mode 2.
    * - R4
      - The ring check asked the contacts to merge into one polygon with one
        hole. Contacts are separate 0.16 um squares (Cnt.a) that never merge,
@@ -167,8 +169,10 @@ the plan was changed.
      - The injection capacitors connect to IN only when enabled, and Ct
        counts every junction. The estimate is now 0.14 photon at 4 keV at
        slow_hot.
-     - Not built yet. Comes with the noise bench, which runs in mode 2 at
-       slow_hot on the schematic beside the ``trnoise`` check.
+     - The noise bench reads 0.194 photon at 4 keV at slow_hot (0.132 to
+       0.194 over the corners) and 0.171 at most over the samples in the
+       signoff run. ``tests/test_enc_weighting.py`` holds its weighting
+       against a ``trrandom`` transient within 10% (ratio 0.993).
    * - R9
      - With S4 cut to a tenth of its width the swing moved only from 0.480 V
        to 0.481 V, because the slow loop never passed a large current through
@@ -235,9 +239,12 @@ specification, in which nothing was simulated.
      - serious
      - The noise figure adds the reset noise, weighted by the release
        transient, in quadrature.
-     - Not built yet. Comes with the noise bench, whose rule is on the page
-       :doc:`amplifier`.
-     - Not built yet. The row ``csa:spec:enc`` stays on the pending list.
+     - The noise bench adds sqrt(kT Ct), kept through the release
+       transient by the share that the charge transfer gives (33% at
+       slow_hot in mode 2, 166 e-), in quadrature.
+     - Holds in mode 2 at every corner (0.194 photon at most) in the signoff
+       run. The row ``csa:spec:enc`` stays pending for slow_hot in mode 3,
+       where the bench gives no value.
    * - C3
      - The amplifier's benches do not fix the width of P4 or the lead of PRE,
        so the amplifier can be signed off with easier timing than the
@@ -257,11 +264,12 @@ specification, in which nothing was simulated.
        about 2.3 times too high.
      - serious
      - PRE stays released in the noise bench, and the coupled gate takes its
-       DC level from the refresh voltage through its own noiseless 1 Tohm
-       resistor.
-     - Not built yet. Comes with the noise bench, whose rule is on the page
-       :doc:`amplifier`.
-     - Not built yet. The row ``csa:spec:enc`` stays on the pending list.
+       DC level, its P1 mean from the frame transient, through a noiseless
+       1 GH inductor.
+     - The bench's charge transfer carries both devices through the coupling
+       ratio (0.742 at slow_hot in mode 2), and MN1 gives 49% of the weighted
+       series noise in the signoff run.
+     - Holds in the noise bench.
 
 Review after the first measurements
 -----------------------------------
@@ -301,8 +309,10 @@ last column gives the run or test of the project that now covers the row.
      - Reset noise frozen on IN was left out of the ENC.
      - serious
      - Added by formula with the loop time constant.
-     - ``make sizing`` prints the reset part (94 to 265 e- over the corners
-       and modes). The noise bench that adds it is not built yet.
+     - The noise bench adds it from its charge transfer, 105 to 230 e- over
+       the corners in modes 0 to 3 in the signoff run, and
+       ``tests/test_noise.py`` holds the kept share against a one-pole
+       integrator within 1%.
    * - A4
      - Nominal timing hides the 48.0 ns P4 and the short PRE lead.
      - serious
@@ -321,17 +331,20 @@ last column gives the run or test of the project that now covers the row.
        1.23 pF in mode 2 at slow_hot.
      - serious
      - Only V4 is switched on both sides.
-     - ``make sizing`` gives Ct of 1.26 to 1.34 pF in modes 0 to 2 and 2.10 to
-       2.32 pF in mode 3, with every on switch counted with its channel. The
-       ``.ac`` of IN in the noise run reads 1.39 pF at slow_hot in mode 2,
-       because every device of the schematic is one finger wide and carries
-       the kit's single-finger junctions.
+     - ``make sizing`` gives Ct of 1.24 to 1.28 pF in modes 0 to 2 and 2.07 to
+       2.22 pF at typ, slow_hot and fast_cold in mode 3, with every on switch
+       counted with its channel. The noise bench's ``.ac`` of IN reads 1.30
+       to 1.40 pF in modes 0 to 2 and 2.17 to 2.60 pF in mode 3 in the
+       signoff run (1.334 pF at slow_hot in mode 2).
    * - A7
      - The refresh switch freezes about 83 uV on the coupled gate.
      - serious
      - PRE falls 20 ns before RST.
-     - The row ``pre_lead_20ns`` in ``signoff/osc.toml``. ``make sizing``
-       prints the refresh part (20 to 198 e-).
+     - The row ``pre_lead_20ns`` in ``signoff/osc.toml``, and PRE falls
+       44.5 ns before the release in every bench. The noise bench puts 10 fC
+       on GN as PRE opens and adds what the reset loop leaves of kT/C on the
+       sampled 0.83 to 0.97 pF, under 8 e- in mode 2 and 22 to 55 e- in mode
+       3 in the signoff run.
    * - A8
      - A dummy on the switch's own edge adds charge.
      - serious
@@ -344,10 +357,13 @@ last column gives the run or test of the project that now covers the row.
        typical mirrors gave sigma(out10) near 15%.
      - serious
      - Cascoded mirrors of large area.
-     - Row 6 over 40 samples reads 0.021 to 0.066, and mode 0 misses 0.05.
-       ``make sizing`` gives sigma(dI) of 0.39 to 0.49 uA against 0.2 uA with
-       the 6/4 um units, and the PMOS cascode of the IK source sits in the
-       linear region at every corner.
+     - Row 6 over 40 samples reads 0.003 to 0.022 in the signoff run.
+       ``make sizing`` gives sigma(dI) of 0.34 to 0.43 uA against the 0.2 uA
+       budget, 0.34 uA of it from MB2 at typ, and
+       ``python -m bagstrand.sizing.ik_mc`` reads 0.360 uA over 40 samples of
+       the schematic, 0.942 of the estimate (``tests/test_ik_mismatch.py``).
+       The budget stays open, and the row holds because dI moves the empty
+       and the 10-photon frame alike.
    * - A10
      - The reset loop is second order, so C_OUT/gm understated its decay.
      - minor
@@ -390,10 +406,11 @@ last column gives the run or test of the project that now covers the row.
      - serious in the measurement
      - Noise is referred to charge at IN.
      - ``tests/test_noise.py`` refers an ideal amplifier's noise both ways and
-       finds Ct/(Ct - Ca) = 2.2500 against 2.25. On the schematic at slow_hot
-       in mode 2 the two referrals differ by 1.653, equal to Ct/(Ct - Ca) with
-       Ct = 1.393 pF and Ca = 0.551 pF. The input devices carry 76% of the
-       output noise power, and the white part of the ENC is 0.160 photon.
+       finds Ct/(Ct - Ca) = 2.2500 against 2.25. In the signoff run at
+       slow_hot in mode 2 the two referrals differ by 1.703, equal to
+       Ct/(Ct - Ca) = 1.704 with Ct = 1.334 pF and Ca = 0.551 pF. The input
+       devices carry 94.5% of the weighted series noise, and the series part
+       of the ENC is 0.121 photon.
 
 Third review: the reset of the schematic
 ----------------------------------------
