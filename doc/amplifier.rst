@@ -1140,17 +1140,51 @@ Run time
 
 The csa configuration has 20 corner items and 160 sample items for most rows,
 and every amplifier bench runs at reltol 1e-5, which costs about 2.5 times
-the run time of the default tolerance on the transfer bench. The full bench
-runs its frames twice. In the run of ``.ci/run`` on a fresh clone of main of
-2026-12-23 with two cores given to it (``taskset``), the csa rows took
-4200 s and the whole run 4736 s (79 minutes), against the budget of 60
-minutes. That commit had three of the four fault entries, so the drawn
-version needs one fault run more, about 1.5 minutes on two cores. The same
-clone with six cores took 1688 s, and the final commit on six cores 1932 s
-(csa rows 1476 s, faults 197 s).
+the run time of the default tolerance on the transfer bench. The two-core
+budget of 60 minutes for the whole of ``.ci/run`` is not met.
 
-The transfer bench takes close to half of the csa run's time (180 runs of 19
-frames), the full bench a fifth, the supply and 10-photon benches a quarter
-together. The two-core budget is therefore not met. The levers are fewer
-settling frames where the two-run comparison takes the drift out, and
-shorter transfer runs.
+.. list-table:: Runs of ``.ci/run`` on a fresh clone of main, 2026-12-23
+   :header-rows: 1
+
+   * - Commit
+     - Cores
+     - csa rows (s)
+     - csa faults (s)
+     - Whole run (s)
+   * - before the noise bench, three settling frames
+     - 2
+     - 4200
+     - -
+     - 4736
+   * - before the noise bench, one settling frame
+     - 2
+     - 4672
+     - 349
+     - 5403
+
+The two-core runs had two cores given to them with ``taskset`` while other
+simulations used the machine's other cores, and the one-settling-frame run
+shared the machine with more of them, so the two are not a clean comparison
+of the bench change. The noise bench adds about 7 s of one core per item, or
+about 6 minutes on two cores for its 100 items, and the injection bench one
+run of 18 s.
+
+The cost is the device evaluation. A transfer run at typ in mode 0 takes
+25 s on one core for 12,928 accepted time points, 680 a frame, of which the
+kit's PSP models take 87% (21.3 s of matrix load against 1.6 s of
+factoring). About 200 points a frame come from the 1 ns step cap and the
+rest from the edges of PRE, RST and RSTC, with 50 points within the
+0.5 ns of PRE's rise. Runs outside signoff on 2026-12-23 tried the solver
+side. A 2 ns step cap saved 10% of the points and no time, raised-cosine
+edges from behavioural sources saved 10% of the points and took 25% longer,
+the KLU solver took 33 s and Gear integration 32 s. One frame of the
+schematic costs 1.3 s of one core with the 1 ns cap and 2.1 s with the
+0.5 ns cap of the full bench, against the plan's 0.8 s. The 40 samples alone
+need about 30 frames per sample and mode (the transfer 17, the full bench 4.5
+in its two runs, the supply 3.25, the 10-photon bench 2.75 and the noise
+bench about 3), which is about 59 core-minutes for the transfer rows and
+about 115 in all against the plan's 30. Within the plan's rules, which keep every
+corner, every sample, the 16 points of the short transfer and reltol 1e-5,
+the budget can be met only by a cheaper frame, for example fewer devices on
+the static decoder and logic, or by a plan change that is not this page's to
+make.

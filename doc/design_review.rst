@@ -181,12 +181,12 @@ the plan was changed.
      - S4 is sized from its 6/10 share of the peak current to add about
        20 mV at full input, and the amplifier must follow the sensor pulse.
        A tenth of the width then adds about 0.2 V.
-     - The fault ``switch_width_tenth`` is planted on the schematic. The swing
-       moves only from 0.496 V to 0.530 V at typ and to 0.552 V at slow_hot,
-       because OUT lags the sensor pulse and SD4 never carries the peak
-       current. The settling row catches it (67.6 ns at slow_hot in mode 3 in
-       the signoff run), so the fault is entered against ``settle`` and the
-       swing claim stays on the pending list.
+     - The fault ``switch_width_tenth`` is planted on the schematic. OUT lags
+       the sensor pulse and SD4 never carries the peak current, so the swing
+       grows past 0.6 V only at ss_cold in mode 3 (0.647 V in the signoff
+       run), where signoff reports it caught by ``swing``. The settling row
+       catches it too (66.3 ns at slow_hot in mode 3, entry
+       ``switch_width_tenth_settle``).
    * - R10
      - ``signoff`` spreads its simulations over the cores there are, so a run
        of 20 minutes on 8 cores takes about 75 minutes on 2, before the
@@ -195,11 +195,12 @@ the plan was changed.
      - CI has a budget of 100 core-minutes in all, shared out by
        configuration. Benches start from an operating point with reset
        asserted, and ``.ci/run`` prints its wall time and core count.
-     - ``.ci/run`` prints its wall time and core count. With two cores on a
-       fresh clone of main of 2026-12-23 it took 1682 s in all, of which the
-       amplifier's schematic rows took 1467 s and its faults 56 s. The timing
-       that settles this finding waits for the extracted amplifier, whose
-       frames are slower.
+     - Open. ``.ci/run`` prints its wall time and core count. With two cores
+       on a fresh clone of main of 2026-12-23, before the noise bench, it
+       took 5403 s in all, of which the amplifier's schematic rows took
+       4672 s and its faults 349 s, against 3600 s. A schematic frame costs
+       1.3 to 2.1 s of one core at reltol 1e-5 against the plan's 0.8 s, and
+       the page :doc:`amplifier` (Run time) gives the analysis.
 
 Second review
 -------------
