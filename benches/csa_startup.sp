@@ -18,8 +18,8 @@ CSA start-up and mode change
 
 * Supply ramp, and IBIAS scaled with it
 * The pixel powers up in the mode 3 - mode and changes to the bench's mode at the start of P4 of
-* frame 24, inside PRE. IBIAS charges the 10 pF on nbias for about 3 us after power-up, so the
-* frames before the change run long enough for the bias to settle.
+* frame 24, inside PRE. VREFN is still charging then, so the frames counted after the change
+* include the recovery from power-up.
 .param first={3 - mode} change=5053.5n
 VDD vdd 0 PWL(0 0 40n {vdd})
 BIBIAS vdd ibias i=2.5u * v(vdd) / {vdd}

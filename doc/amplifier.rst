@@ -202,10 +202,11 @@ next reset. The limits below are the ones the full bench prints against.
        it by about 1.2 mV, a quarter of the band. Holding them to 0.1 mV would
        need about 85 pF each
 
-The decoupling takes time to charge at power-up. IBIAS charges the 10 pF of
-CIB in about 3 us, and the 1.25 uA leg charges the 5 pF of CVR in about the
-same time, so the pixel must run with PRE and RST held together until the
-bias has settled (see Start-up below).
+The decoupling takes time to charge at power-up, and the legs charge in
+turn. IBIAS charges the 10 pF of CIB on nbias first, the pbias leg carries its
+current only once nbias is up, and the VREFN leg, which is fed from pbias,
+charges the 5 pF of CVR last. The pixel must therefore run with PRE and RST
+held together until the bias has settled (see Start-up below).
 
 The injection capacitors C50 (50 fF) and C500 (500 fF) connect to IN through
 PMOS series switches only while EN50 or EN500 is asserted. A disabled
@@ -505,9 +506,10 @@ typ in mode 0 read 43.3 against 38.2 (10.60 against 10.51 at ff_hot in mode
 3, where the row binds), the 10-photon amplitude in mode 0 read 7.5 mV
 against 9.3 mV, the supply mean read 1.3 uA lower, the swing 2 to 3 mV
 larger and the reset memory 0.1 to 1.0 mV larger. The two-run comparisons
-of the full and burst benches are not affected by the drift. The figures of
-the single-run benches therefore carry an error of this size, in both
-directions, until the bias settles faster.
+of the full and burst benches are not affected by the drift. The bias moves
+for about ten frames, so the supply, 10-photon and gain-ratio figures of the
+single-run benches are not those of a running pixel, and the supply row fails
+once the bias has settled (see Results).
 
 .. list-table::
    :header-rows: 1
@@ -732,6 +734,12 @@ loop's.
      - 52.9 / 53.0 / 53.3 / 53.0
      - 46.2 / 52.5 / 62.1 / 71.0
 
+The supply column is read in the second and third frame after the operating
+point, while the supply still rises from frame to frame, and once the bias
+has settled the schematic misses the 60 uA row (59.75 uA in the empty and
+60.53 uA in the full frame at fast_cold in mode 3 after twelve settling
+frames, in a run of the supply deck outside signoff on 2026-12-23).
+
 .. list-table:: Over 40 mismatch samples at typ, same run
    :header-rows: 1
 
@@ -765,7 +773,7 @@ loop's.
      - 40
      - 0
      - 40
-   * - Supply, largest (uA)
+   * - Supply, largest (uA), before the bias settles
      - 56.2
      - 56.5
      - 57.2
@@ -777,7 +785,7 @@ loop's.
      - 40
      - 40
      - 40
-   * - 10-photon output, sigma/mean
+   * - 10-photon output, sigma/mean, after one settling frame
      - 0.021
      - 0.014
      - 0.003
@@ -790,15 +798,22 @@ loop's.
      - 0.119
      - 0.2
 
-Swing, gain ratio, settling, supply, the monotone transfer, the 10-photon
-spread and the coarse loop's phase margin (53.9 degrees at least) hold at
-every corner and sample, and the ENC holds over the samples. The reset holds
-in modes 0 to 2 at every corner and in every sample, and misses in mode 3,
-which is the open case below. The fine loop's phase margin stays under 45
-degrees in mode 0 at ss_cold, slow_hot, typ and fast_cold and in mode 1 at
-ss_cold. A reset figure of 202.2 ns is the frame length, which the bench
-reads when the next baseline moves by more than 1% of the full step or when
-OUT is still outside the band at the release.
+Swing, gain ratio, settling, the monotone transfer, the 10-photon spread and
+the coarse loop's phase margin (53.9 degrees at least) hold at every corner
+and sample, and the ENC holds over the samples. The samples' supply is read in
+the same frames as at the corners, and after twelve settling frames it reaches
+62.30 uA in mode 2, with 13 of the 40 samples above 60 uA (runs of the supply
+deck over seeds 1 to 40 outside signoff on 2026-12-23). The 10-photon figures
+are read after one settling frame, and in mode 0 the spread is larger once the
+bias has settled. Runs of the 10-photon deck outside signoff on 2026-12-23,
+over seeds 1 to 40 at typ and read with ngspice ``meas``, gave 0.021 with one
+settling frame and 0.034 of a 7.0 mV mean with twelve. The reset holds in
+modes 0 to 2 at every corner and in every sample, and misses in mode 3, which
+is the open case below. The fine loop's phase margin stays under 45 degrees in
+mode 0 at ss_cold, slow_hot, typ and fast_cold and in mode 1 at ss_cold. A
+reset figure of 202.2 ns is the frame length, which the bench reads when the
+next baseline moves by more than 1% of the full step or when OUT is still
+outside the band at the release.
 
 Against the run before MB7 went from 8 to 7.14 um, at one settling frame in
 both, the branch current rose from 31 to 35 uA, the gain ratio at ff_hot in
@@ -845,14 +860,30 @@ swing reached 0.76 V at slow_hot. The drawn 2.5 um keeps the pedestal between
 Start-up
 ~~~~~~~~
 
-After power-up the bias is slow, because IBIAS charges the 10 pF on nbias
-and the 1.25 uA leg the 5 pF on vrefn. With three held frames the start-up
-bench counts 20 frames in every mode until the baseline stays within 1% of
-the full step of the last frame before the mode change, which is the 21st
-normal frame, so the bias may still move after that. After a mode change it
-counts 12 to 13 frames. The held time that the oscillator's control gives
-after EN rises must therefore reach about 4 us, unless the bias legs get a
-start-up current.
+After power-up the bias legs charge in turn, nbias first, then pbias, then
+VREFN (see Bias and injection). In runs of the start-up deck at typ outside
+signoff on 2026-12-23, nbias rose by about 42 mV a frame and reached its
+level about 4.7 us after the 40 ns supply ramp, pbias left the supply at
+about 2.3 us and settled at about 5.5 us, and VREFN reached 0.61 V only at
+about 6 us.
+
+With three held frames the start-up bench counts 20 frames in every mode
+until the baseline stays within 1% of the full step of the last frame before
+the mode change, the 21st normal frame (frame 23). OUT reaches the upper rail
+in that frame (3.30 V at typ in mode 0 in the same runs), so the count does
+not show when the bias has settled. The baseline stays within 1% of the full
+step of its final value only from about frame 40, 8.1 us after the ramp. The
+mode changes in frame 24, so the count of 12 to 13 frames after the mode
+change includes this power-up recovery.
+
+A hold of about 4 us after a fast supply ramp is not enough. With PRE and
+RST held together from the 40 ns ramp to the P4 of frame 19 (4.04 us), OUT
+sat at 0 V in the first two frames after the hold and reached 3.1 to 3.3 V
+in the third or fourth, and the baseline stayed within 1% of the full step
+only 21 frames (mode 0) and 23 frames (mode 3) after the hold, in the same
+runs. The held time that the oscillator's control must give after EN rises
+is therefore open. No run has shown one that is long enough, and a start-up
+current for the bias legs has not been tried.
 
 Reset in mode 3, the open case
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -122,11 +122,14 @@ the plan was changed.
        drawn 51.4 uA.
      - ``benches/csa_supply.sp`` runs a 4.5 MHz frame without and with the
        full input of every mode at 3.3 V, at the five corners and over 40
-       samples. The signoff run reads 43.4 to 52.4 uA at the corners and
-       54.2 uA at most over the samples. ``make sizing`` gives 50.0 uA from
-       the charge balance (input 35, IBIAS 2.5, two bias branches 5 and IK
-       7.5 uA), and ``tests/test_csa_benches.py`` holds the measure code to
-       ngspice ``.meas`` within 1%.
+       samples. The signoff run reads 51.9 to 54.8 uA at the corners and
+       57.2 uA at most over the samples, in the second and third frame after
+       the operating point, while the supply still rises. Once the bias has
+       settled the schematic misses the row (see Results on the page
+       :doc:`amplifier`). ``make sizing`` gives 51.9 uA from the charge
+       balance (input 35, IBIAS 2.5, bias branches 6.9 and IK 7.5 uA), and
+       ``tests/test_csa_benches.py`` holds the measure code to ngspice
+       ``.meas`` within 1%.
    * - R6
      - A missing or wrongly scaled sensor pulse, or OUT stuck at a rail, made
        swing, settle and reset all read zero, and zero passes a row that
@@ -358,7 +361,8 @@ last column gives the run or test of the project that now covers the row.
        typical mirrors gave sigma(out10) near 15%.
      - serious
      - Cascoded mirrors of large area.
-     - Row 6 over 40 samples reads 0.003 to 0.022 in the signoff run.
+     - Row 6 over 40 samples reads 0.003 to 0.022 in the signoff run, after
+       one settling frame (see Results on the page :doc:`amplifier`).
        ``make sizing`` gives sigma(dI) of 0.34 to 0.43 uA against the 0.2 uA
        budget, 0.34 uA of it from MB2 at typ, and
        ``python -m bagstrand.sizing.ik_mc`` reads 0.360 uA over 40 samples of
@@ -505,11 +509,15 @@ schematic was then redrawn. Figures named "the signoff run" come from
    * - B5
      - At power-up and after a mode change the first refresh stores a
        floating IN.
-     - moderate
+     - moderate, open
      - PRE and RST are held together after power-up and after a mode change.
        The IBIAS pin now feeds a cascode diode, so no bias loop can rest at
        zero current.
-     - The start-up bench counts the frames until the baseline settles: 20
-       after power-up and 12 to 13 after a mode change, each after three held
-       frames, so the held time must grow to about 4 us (see Start-up on the
-       page :doc:`amplifier`).
+     - The start-up bench counts 20 frames after power-up and 12 to 13 after
+       a mode change, each after three held frames. The power-up count is
+       taken against a frame in which OUT reaches the rail, and the
+       mode-change count includes the power-up recovery. The legs charge in
+       turn (nbias, then pbias, then VREFN), and a 4 us hold after a fast
+       supply ramp leaves OUT at a rail or settling about 20 frames later,
+       so the held time is open (see Start-up on the page
+       :doc:`amplifier`).
