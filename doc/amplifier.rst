@@ -860,9 +860,9 @@ swing reached 0.76 V at slow_hot. The drawn 2.5 um keeps the pedestal between
 Start-up
 ~~~~~~~~
 
-After power-up the bias legs charge in turn, nbias first, then pbias, then
-VREFN (see Bias and injection). In runs of the start-up deck at typ outside
-signoff on 2026-12-23, nbias rose by about 42 mV a frame and reached its
+After power-up the bias legs charge in the order given under Bias and
+injection. In runs of the start-up deck at typ outside signoff on
+2026-12-23, nbias rose by about 42 mV a frame and reached its
 level about 4.7 us after the 40 ns supply ramp, pbias left the supply at
 about 2.3 us and settled at about 5.5 us, and VREFN reached 0.61 V only at
 about 6 us.
